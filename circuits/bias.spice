@@ -1,4 +1,4 @@
-.subckt bias iref vbp vbpc vbn vdd vss
+.subckt bias iref vbp vbpc vbb vbn vdd vss
 
 * reference diode
 * 50 ua at 2.5 ua/um
@@ -17,5 +17,9 @@ XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=12 pd=4
 * about 0.5 v below the load gate, so the load keeps its vdsat
 XMN2 vbpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=6 pd=22 ps=22
 XMP1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.2 as=1.2 pd=5 ps=5
+
+* vbb, 50 ua into a wide diode at 1.25 ua/um for the bus current source
+XMN3 vbb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=6 pd=22 ps=22
+XMP2 vbb vbb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=12 pd=42 ps=42
 
 .ends

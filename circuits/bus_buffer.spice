@@ -1,10 +1,16 @@
-.subckt bus_buffer in out vbp vdd vss
+.subckt bus_buffer in out vbb vdd vss
 
 * follower, n-well tied to out so there is no body effect
 * minimum length keeps the 0.5 um bin threshold, 1.5 ua/um in strong inversion
 XMBF vss in out out sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=0.5 nf=200 ad=290 as=292.9 pd=2058 ps=2078.58
 
-* current source, 3.0 ma at 2.5 ua/um, 10 um fingers as in the bias diode
-XMBS out vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=1 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38
+* current source, 3.0 ma at 1.25 ua/um, 10 um fingers as in its diode
+* vdsat 0.21 v keeps it in saturation at the top of the bus swing at ss
+XMBS out vbbf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2400 l=1 nf=240 ad=348 as=350.9 pd=2469.6 ps=2490.18
+
+* gate filter
+* corner about 0.3 mhz, so bias noise stays off the bus
+XRB vbb vbbf vss sky130_fd_pr__res_high_po_0p69 l=100
+XCB vdd vbbf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=450 l=4 nf=9 ad=65 as=65 pd=450 ps=450
 
 .ends bus_buffer

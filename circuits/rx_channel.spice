@@ -2,8 +2,8 @@
 
 xsel ele0 ele1 tia_in sel vdd vss input_select
 xtia tia_in tia_out vbp vbpc vbn vdd vss tia_core
-xbias iref vbp vbpc vbn vdd vss bias
-xbuf tia_out buf vbp vdd vss bus_buffer
+xbias iref vbp vbpc vbb vbn vdd vss bias
+xbuf tia_out buf vbb vdd vss bus_buffer
 xoe buf bus oe vdd vss out_switch
 
 * wire loads, estimates until the channel is drawn
@@ -11,5 +11,6 @@ cw_tia_in tia_in vss 60f
 cw_tia_out tia_out vss 60f
 cw_buf buf vss 120f
 cw_bias vbp vss 40f
+cw_bias_bus vbb vss 40f
 
 .ends
