@@ -73,6 +73,11 @@ meas ac fc_deg find loop_deg at=fc_hz
 let a0 = 10^(a0_db/20)
 let fc_mhz = fc_hz/1e6
 let pm_deg = 180 + fc_deg - a0_deg
+
+* the continuous phase may have gone once round
+if pm_deg > 180
+  let pm_deg = pm_deg - 360
+end
 print a0 t35_db fc_mhz pm_deg
 .endc
 .end

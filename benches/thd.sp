@@ -43,7 +43,13 @@ repeat 3
   meas tran bus_max max v(bus) from=1.2u to=1.6u
   meas tran bus_min min v(bus) from=1.2u to=1.6u
   let swing = bus_max - bus_min
-  let amplitude = $amplitude_amps/swing
+
+  * each correction at most a factor of 2, so a channel that cannot swing fails its rows
+  let ratio = 2
+  if swing > 0.5
+    let ratio = 1/swing
+  end
+  let amplitude = $amplitude_amps*ratio
   set amplitude_amps = $&amplitude
 end
 print swing

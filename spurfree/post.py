@@ -41,13 +41,6 @@ def thd(arguments):
     figures = {"thd_dbc": result.thd_dbc}
     figures.update({f"hd{n}_dbc": level for n, level in result.levels_dbc.items()})
     figures["vpp_v"] = result.vpp
-    if arguments.swing is not None:
-        error = result.vpp / arguments.swing - 1
-        if abs(error) > arguments.swing_tolerance:
-            raise PostError(
-                f"swing {result.vpp:.4g} Vpp is {100 * error:+.2f} % from {arguments.swing:.4g} Vpp, "
-                f"outside {100 * arguments.swing_tolerance:.3g} %"
-            )
     return figures
 
 
@@ -127,8 +120,6 @@ def parser():
     harmonic.add_argument("--f0", type=float, required=True)
     harmonic.add_argument("--periods", type=int, required=True)
     harmonic.add_argument("--order", type=int, default=5)
-    harmonic.add_argument("--swing", type=float, help="required fundamental swing, Vpp")
-    harmonic.add_argument("--swing-tolerance", type=float, default=0.02, help="as a fraction of --swing")
     harmonic.set_defaults(measure=thd)
 
     spectrum = commands.add_parser("noise", help="input noise integrated over the band")

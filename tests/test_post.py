@@ -142,19 +142,20 @@ def test_noise_with_nan_fails(tmp_path):
     assert_fails(run, "noise density is nan")
 
 
-def test_swing_inside_tolerance(tmp_path):
-    write_tone(tmp_path / "thd.raw")
+def test_small_swing_still_gives_both_figures(tmp_path):
+    # a channel that cannot swing 1 vpp must fail its rows, not the script
+    step = PERIODS / (F0 * SAMPLES)
+    time = 2e-7 + step * np.arange(SAMPLES + 1)
+    phase = 2 * np.pi * F0 * time
+    values = 2.4 + 0.05 * np.sin(phase) + 0.05 * 10 ** (-30 / 20) * np.sin(3 * phase)
+    write_binary_raw(tmp_path / "thd.raw", "Transient Analysis (linearized)", ["time", "v(bus)"],
+                     [time, values])
     run = post("thd", "--raw", "thd.raw", "--node", "v(bus)", "--f0", "35e6", "--periods", "35",
-               "--swing", "1.015", run_folder=tmp_path)
-    assert figures(run)["vpp_v"] == pytest.approx(1.0, rel=1e-4)
-
-
-@pytest.mark.parametrize("swing", ["1.03", "0.97", "2.0", "0.5"])
-def test_swing_outside_tolerance_fails(tmp_path, swing):
-    write_tone(tmp_path / "thd.raw")
-    run = post("thd", "--raw", "thd.raw", "--node", "v(bus)", "--f0", "35e6", "--periods", "35",
-               "--swing", swing, run_folder=tmp_path)
-    assert_fails(run, "outside 2 %")
+               run_folder=tmp_path)
+    result = figures(run)
+    assert result["vpp_v"] == pytest.approx(0.1, rel=1e-4)
+    assert result["thd_dbc"] == pytest.approx(-30.0, abs=0.05)
+    assert result["hd3_dbc"] == pytest.approx(-30.0, abs=0.05)
 
 
 def write_selection(path, levels, window=4e-7, step=1e-10):
