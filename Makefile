@@ -7,7 +7,7 @@ ifneq ($(TEMP),)
 AT := --at temp=$(TEMP)
 endif
 
-.PHONY: gmid tia blocks test clean
+.PHONY: gmid tia blocks crossings test clean
 
 gmid:
 	$(PYTHON) gmid/sweep.py
@@ -24,7 +24,19 @@ tia:
 blocks:
 	@for corner in $(CORNERS); do \
 	  for block in input_select out_switch bus_buffer switch_noise; do \
-	    echo "$$block $$corner"; benches/blocks/run.sh $$block $$corner || exit 1; \
+	    signoff sim benches/blocks/blocks.toml $$block --corner $$corner --samples 0 \
+	      --out build/blocks/$$block-$$corner || exit 1; \
+	  done; \
+	done
+
+CROSSINGS := ss_hot ff_cold ff_hot_low_supply sf_hot fs_cold ss_hot_passives_low ff_cold_passives_high
+
+# the whole channel at the crossings, outside ci
+crossings:
+	@for corner in $(CROSSINGS); do \
+	  for bench in ac thd noise function; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench-$$corner || exit 1; \
 	  done; \
 	done
 

@@ -1,26 +1,23 @@
 bus_buffer block testbench
 
-.include corner.spice
-.include ../../circuits/bus_buffer.spice
-.include ../../circuits/out_switch.spice
-
 .param f_signal=35e6
 
 vsupply vdd 0 dc {vdd}
 vground vss 0 dc 0
 
-* bias diode as in the bias block, 2.5 ua/um at l = 1 um
-XMBD vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-ibias vbp 0 dc 50u
+* bias as in the channel
+iref 0 iref 50u
+rref iref 0 1meg
+xbias iref vbp vbpc vbb vbn vdd vss bias
 
 * tia output through the native follower's output resistance
-vin in_source 0 dc 1.1 ac 1 sin(1.1 0.55 {f_signal} 50n)
-rin in_source in 50
+vin in_source 0 dc 1.2 ac 1 sin(1.2 0.55 {f_signal} 50n)
+rin in_source in 60
 
-xdut in buf vbp vdd vss bus_buffer
+xdut in buf vbb vdd vss bus_buffer
 
 * enabled out_switch and the bus
-voe oe_source 0 dc {vdd} pulse(0 {vdd} 2n 1n 1n 1 2)
+voe oe_source 0 dc {vdd}
 roe oe_source oe 1k
 xswitch buf bus oe vdd vss out_switch
 cbus bus 0 3.2p
@@ -39,108 +36,87 @@ if $hsa_mode ne 0
 end
 
 * results live in the const plot, so declare them before the first analysis
+* the tia output rests at 1.19 to 1.25 v over the corners
 let f = 35e6
 let periods = 10
 let vdd_value = @vsupply[dc]
-compose levels values 0.8 1.1
-let tstop = 100n + periods / f
+compose levels values 1.15 1.25
+let tstop = 300n + periods / f
 let tstep = 1 / f / 200
+let k = 0
 let level = 0
 let top = 0
 let swing = 0
 let gain = 0
-let k = 0
-let vgs_low = 0
-let vgs_high = 0
-let margin = 0
+let margin = 1000
+let vgs = 0
 let idd = 0
-let cgg = 0
-let cgs = 0
-let cgd = 0
 let cin = 0
 let hd2_buf_worst = -1000
+let hd3_buf_worst = -1000
 let hd2_bus_worst = -1000
-let hd2_buf = 0
-let hd2_bus = 0
+let hd3_bus_worst = -1000
+let thd_worst = -1000
 let vpp_bus = 0
 
 while k < 2
   let level = levels[k]
 
-  * operating point at the input level
+  * operating point, and the current source at the top of the swing
   alter vin dc = $&level
   op
-  if k = 0
-    let vgs_low = v(buf) - v(in)
-  else
-    let vgs_high = v(buf) - v(in)
-    let idd = -i(vsupply)
-    let cgg = @m.xdut.xmbf.msky130_fd_pr__pfet_g5v0d10v5[cgg]
-    let cgs = abs(@m.xdut.xmbf.msky130_fd_pr__pfet_g5v0d10v5[cgs])
-    let cgd = abs(@m.xdut.xmbf.msky130_fd_pr__pfet_g5v0d10v5[cgd])
-  end
-
-  * current source headroom at the top of the input swing
-  if k = 1
-    let top = level + 0.55
-    alter vin dc = $&top
-    op
-    let margin = vdd_value - v(buf) - abs(@m.xdut.xmbs.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    alter vin dc = $&level
-  end
+  let vgs = v(buf) - v(in)
+  let idd = -i(vsupply)
+  let top = level + 0.55
+  alter vin dc = $&top
+  op
+  let margin = min(margin, vdd_value - v(buf) - abs(@m.xdut.xmbs.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+  alter vin dc = $&level
 
   * small-signal gain, and the input capacitance that the tia output sees
+  op
   ac lin 1 $&f $&f
   let gain = mag(v(bus) / v(in))
-  if k = 1
-    let y = (1 - v(in)) / 50 / v(in)
-    let cin = imag(y) / (2 * pi * f)
-  end
+  let y = (1 - v(in)) / 60 / v(in)
+  let cin = imag(y) / (2 * pi * f)
 
   * 1 vpp at the bus
   let swing = 0.5 / mag(v(bus) / v(in_source))
   alter @vin[sin] = [ $&level $&swing $&f 50n ]
-  tran $&tstep $&tstop 100n 10p
+  tran $&tstep $&tstop 300n 10p
   linearize v(buf) v(bus)
   let n = length(time)
   let weight = vector(n) lt (n - 1)
   let scale = 2 * n / (n - 1)
   let phase = 2 * pi * f * time
-  let rotate1 = weight * exp(-1 * j(1) * phase)
-  let rotate2 = weight * exp(-2 * j(1) * phase)
-  let o1 = scale * mean(v(buf) * rotate1)
-  let o2 = scale * mean(v(buf) * rotate2)
-  let b1 = scale * mean(v(bus) * rotate1)
-  let b2 = scale * mean(v(bus) * rotate2)
-  let hd2_buf = 20 * log10(mag(o2) / mag(o1))
-  let hd2_bus = 20 * log10(mag(b2) / mag(b1))
+  let o1 = scale * mean(v(buf) * weight * exp(-1 * j(1) * phase))
+  let o2 = scale * mean(v(buf) * weight * exp(-2 * j(1) * phase))
+  let o3 = scale * mean(v(buf) * weight * exp(-3 * j(1) * phase))
+  let b1 = scale * mean(v(bus) * weight * exp(-1 * j(1) * phase))
+  let b2 = scale * mean(v(bus) * weight * exp(-2 * j(1) * phase))
+  let b3 = scale * mean(v(bus) * weight * exp(-3 * j(1) * phase))
+  let hd2_buf_worst = max(hd2_buf_worst, 20 * log10(mag(o2) / mag(o1)))
+  let hd3_buf_worst = max(hd3_buf_worst, 20 * log10(mag(o3) / mag(o1)))
+  let hd2_bus_worst = max(hd2_bus_worst, 20 * log10(mag(b2) / mag(b1)))
+  let hd3_bus_worst = max(hd3_bus_worst, 20 * log10(mag(b3) / mag(b1)))
+  let thd_worst = max(thd_worst, 10 * log10((mag(b2)^2 + mag(b3)^2) / mag(b1)^2))
   let vpp_bus = 2 * mag(b1)
-  if hd2_buf > hd2_buf_worst
-    let hd2_buf_worst = hd2_buf
-  end
-  if hd2_bus > hd2_bus_worst
-    let hd2_bus_worst = hd2_bus
-  end
   let k = k + 1
 end
 
 let idd_ma = 1e3 * idd
-let cgg_pf = 1e12 * cgg
-let cgs_pf = 1e12 * cgs
-let cgd_pf = 1e12 * cgd
 let cin_pf = 1e12 * cin
-echo vgs_in0v8_v = $&vgs_low
-echo vgs_in1v1_v = $&vgs_high
+echo vgs_v = $&vgs
 echo idd_ma = $&idd_ma
 echo mbs_margin_v = $&margin
 echo gain_35mhz = $&gain
-echo cgg_pf = $&cgg_pf
-echo cgs_pf = $&cgs_pf
-echo cgd_pf = $&cgd_pf
 echo cin_pf = $&cin_pf
 echo vpp_bus_v = $&vpp_bus
 echo hd2_buf_dbc = $&hd2_buf_worst
-echo hd2_dbc = $&hd2_bus_worst
+echo hd3_buf_dbc = $&hd3_buf_worst
+echo hd2_bus_dbc = $&hd2_bus_worst
+echo hd3_bus_dbc = $&hd3_bus_worst
+echo thd_bus_dbc = $&thd_worst
 quit 0
 .endc
 

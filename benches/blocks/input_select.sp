@@ -1,7 +1,5 @@
 input_select block testbench
 
-.include corner.spice
-.include ../../circuits/input_select.spice
 
 vsupply vdd 0 dc {vdd}
 vground vss 0 dc 0

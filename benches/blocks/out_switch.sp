@@ -1,7 +1,5 @@
 out_switch block testbench
 
-.include corner.spice
-.include ../../circuits/out_switch.spice
 
 .param f_signal=35e6
 .param a_swing=0.5

@@ -1,9 +1,9 @@
 switch_noise: thermal noise the kit gives one fully-on series switch
 
-.include corner.spice
 
 vsupply vdd 0 dc {vdd}
-vcelsius celsius 0 dc {celsius}
+* corner temperature, read by the thermal reference below
+bcelsius celsius 0 v=temper
 
 * one series switch as in input_select, both ends at the tia input level
 vleft left 0 dc 1.0
