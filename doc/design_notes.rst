@@ -57,6 +57,48 @@ ff      5.8      0.29
 
 In the whole channel the kit also gives negative noise power to the shunt switch that holds the unselected element at ground and to two inverter NMOS, each fully on with its source at 0 V. The noise bench therefore replaces the selected switch's share by 4kT/ron taken to the bus through a current injected across the switch, counts the negative shares as zero, and prints both. At tt the kit gives the switch 14.1 nA and the correction 20.6 nA, and the total rises from 107.1 to 108.2 nA (noise bench).
 
+THD margin for drawing
+----------------------
+
+The first cut gave −37.6 dBc at ff and, with mismatch at every corner, −37.0 dBc (ff, sample 2). The harmonics were read at the MCS drain, tia_out, buf and the bus in a copy of the thd bench, one corner at a time with ``signoff sim``. At ff the core gave −41.5 dBc of HD2 at tia_out and the buffer raised it to −38.3 dBc. At ss the core gave −41.0 dBc of HD2 and −42.2 dBc of HD3. The loop gain at 70 MHz is 0.77 at tt (−2.3 dB, core bench), so a second harmonic made inside the loop is not suppressed at all, and THD rests on the open-loop linearity of each stage.
+
+Two mechanisms pull the level of the MCS drain in opposite directions. At ss and 0 °C the drain rests at 1.74 V and swings 1.33 Vpp, because the body effect of the native follower leaves it a gain of about 0.79. The top of that swing leaves the cascoded load only 0.24 V beyond its two saturation voltages. At ff and 85 °C the drain rests at 1.58 V, so MCS sees 0.9 V at the bottom of the swing and its drain modulation sets HD2. Every attempt below that lowered the drain helped ss and hurt ff, and the reverse.
+
+Each attempt was run with the thd bench's stimulus at 1 Vpp on the bus. The figures are bus THD in dBc on the schematic.
+
+=====  ===================================================================  ======  ======  ======  ====================================
+No.    Change from the first cut                                            tt      ss      ff      Outcome
+=====  ===================================================================  ======  ======  ======  ====================================
+0      first cut                                                            −42.3   −39.2   −37.6   reference
+1      MBS 2400/1 µm at 1.25 µA/µm on its own filtered bias                         −37.4   −38.6   buffer gain falls to 0.92, ss worse
+2      as 1 with MBS 1200/0.5 µm                                                    −36.7   −38.5   not kept
+3      follower sink 2.5 mA                                                         −35.0   −38.7   drain 63 mV higher, ss worse
+4      MCS at 5.6 mA (1250/2 µm), load and RD scaled                                −38.9   −37.9   small gain, 5 mW more
+5      NMOS cascode on MCS, gate held by a fixed source per corner                  −34.9   −30.4   cascode in triode at the bottom
+6      3 and 4 together                                                     −41.7   −34.9   −39.3   ss worse
+7      1, 3 and a wider load (MLD 2400/1, MLC 1200/0.5 µm)                          −32.6   −37.2   MLC in triode at the top at ss
+8      as 7 with the cascode gate 0.1 V higher                                      −32.2   −36.3   MLD near triode
+9      1 and the follower at 600 µm and 1.5 mA                                      −41.9   −36.4   drain 50 mV lower, ff worse
+10     9 and MCS at 1400/2 µm                                                       −40.9   −33.4   ff drain modulation
+11     1 and the follower at 400 µm                                         −43.4   −39.5   −37.7   balanced, ff limits
+12     1, 3 and the follower at 600 µm                                      −43.4   −39.0   −38.6   kept
+13     as 12 with the follower at 800 µm                                    −43.4   −41.4   −37.8   ff worse
+14     12 and 4                                                             −43.6   −38.3   −39.2   ss worse, 5 mW more
+=====  ===================================================================  ======  ======  ======  ====================================
+
+Attempt 12 is kept. MBS runs at half its former current density on a diode of its own (vbb), behind an RC filter of 0.3 MHz, and its V_DSAT falls from 0.29 to 0.21 V. The native follower carries 2.5 mA over 600 µm, so its V_GS and the drain level stay where they were while the follower itself is more linear. The power at tt rises from 28.6 to 32.2 mW.
+
+With the mismatch rows at tt, ss and ff (``signoff run signoff/rx.toml --only spec``, 8 samples each) the worst THD is −37.7 dBc at ss, sample 2, and the nominal worst is −38.6 dBc at ff. That is 1.1 dB better than the first cut, but short of the −39 dBc that was set as the margin for drawing, so the item stands in the pending list with this figure.
+
+The bus_buffer testbench now drives the buffer at the channel's real tia_out level (1.15 and 1.25 V, ±0.55 V, through 60 Ω) with the out_switch and the bus as its load. Buffer and switch together give −53.9, −51.0 and −46.3 dBc at ss, tt and ff (``make blocks``), against the −50 dBc budgeted. At ff the HD2 at buf stays near −47.5 dBc whether MBF is 2000/0.5, 2000/0.8, 2000/1 or 4000/0.5 µm, whether MBS carries 3 or 4 mA, with the drain junctions of MBF or MBS removed, and with a 1 Ω source in place of 60 Ω. Its source is therefore not the drain modulation of MBF, the junctions or the input capacitance, and it is not found yet.
+
+The next lever is an NMOS cascode on MCS, which removes the drain modulation at ff and lets the drain move down for the load at ss. Attempt 5 shows why it needs care. At ff the drain reaches 0.9 V, and the cascode needs MCS's V_DSAT (0.37 V at ff) plus its own, so its gate must follow V_GS of an NMOS from 0 to 85 °C within about 0.1 V. CF must also grow, because the cascode removes the Cgd of MCS from the loop's damping.
+
+Bias noise through MBS
+----------------------
+
+The gate of MBS used to take vbp unfiltered. Its bias generators (XMN1, XMP0) gave 18.5 and 8.8 nA of the 108.2 nA at tt (noise bench shares). With MBS on its own filtered vbb, XMN1 gives 4.6 nA, XMP0 is below 2.5 nA, and the total is 106.3 nA. XMN2, which sets the cascode gate vbpc of the load, still gives 12.9 nA.
+
 Figures at ss and ff
 --------------------
 

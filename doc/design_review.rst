@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
+The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, and a reading of the plan for the drawn core and the model added L7 to L11. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
 
 .. list-table::
    :header-rows: 1
@@ -73,3 +73,69 @@ The plan of the channel was reviewed before design work by reading the requireme
      - The function bench ends with oe low while the bus is held at four levels between the rails through 10 kΩ, and the row oe_off bounds the current from the channel into the bus. The slip is a planted fault.
      - oe_off row at every corner; fault tests/faults/oe_pmos_gate_to_vss.patch
      - met: ≤ 11.8 nA; fault caught
+   * - L1
+     - THD has 1.0 dB of margin at ff with mismatch (−37.0 dBc, sample 2), and the drawn core adds capacitance on the MCS drain and tia_out that lowers the loop gain further.
+     - high
+     - Fourteen attempts are recorded (design notes, THD margin for drawing). MBS on its own filtered bias and the follower at 2.5 mA over 600 µm brought the worst to −38.6 dBc nominal and −37.7 dBc with mismatch. The −39 dBc target for drawing is not reached; the NMOS cascode on MCS is the next lever.
+     - thd and thd_mismatch rows at every corner on the extracted core; crossings
+     - STATE_L1
+   * - L2
+     - The gate of MBS takes vbp unfiltered, so the bias generators add about 25 nA in quadrature at the bus.
+     - low
+     - MBS has its own diode (vbb) and an RC filter of 0.3 MHz. XMN1 falls from 18.5 to 4.6 nA and the total from 108.2 to 106.3 nA at tt.
+     - noise bench device shares at every corner
+     - met
+   * - L3
+     - Mismatch ran at tt alone, while the thinnest margins are at ss and ff.
+     - medium
+     - The locked mismatch rows run at tt, ss and ff.
+     - zt35_mismatch and thd_mismatch rows
+     - STATE_L3
+   * - L4
+     - The block testbenches had a runner of their own that typed the corners a second time.
+     - low
+     - The testbenches run through ``signoff sim`` from benches/blocks/blocks.toml, which includes the locked corners. The runner is gone.
+     - ``make blocks`` at tt, ss and ff
+     - met
+   * - L5
+     - spurfree.worst is called by no product code.
+     - low
+     - The datasheet and the model are to take their worst-corner figures through it.
+     - its tests, through the code that calls it
+     - open (model, datasheet)
+   * - L6
+     - Start-up is not stated.
+     - low
+     - No block is self-biased, because the bias block mirrors the iref pin. The power-up ramps of the function and power benches are the start-up evidence, and the README says so beside the stability evidence.
+     - function row at every corner
+     - met
+   * - L7
+     - MBS leaves saturation on the positive peaks at ss (bus at 2.88 V against 2.85 V), and the buffer and switch were checked below the real tia_out level.
+     - high
+     - MBS runs at 1.25 µA/µm with a V_DSAT of 0.21 V, and the bus_buffer testbench drives the real level (1.15 and 1.25 V, ±0.55 V). Buffer and switch give −53.9, −51.0 and −46.3 dBc at ss, tt and ff against the −50 dBc budget, so ff stays open.
+     - bus_buffer testbench at every corner; thd rows
+     - open at ff (buffer_switch_hd)
+   * - L8
+     - The one-finger MBS fault ends the thd post script with an error, which is no catch.
+     - high
+     - The post script prints thd_dbc and vpp_v whenever the raw file is complete, the row thd_swing holds vpp_v at 0.98 to 1.02 V, and each amplitude correction of the bench is capped at a factor of 2.
+     - faults check (caught by spec:thd); unit test on a 0.1 Vpp record
+     - met
+   * - L9
+     - f3db at ss and 85 °C (66.9 MHz on the schematic) is never simulated on the extracted core.
+     - high
+     - The row f3db_ss_hot runs the ac bench at ss and 85 °C in CI, and the crossings are run again on the extracted core.
+     - f3db_ss_hot row; crossings after drawing
+     - STATE_L9
+   * - L10
+     - Harmonic coefficients from DC transfer curves read the core's HD2 about 5 dB low and miss the switch's HD2 into the bus capacitance.
+     - medium
+     - The model is to take its coefficients from short 35 MHz transients of each stage with its in-circuit source and load, and print its THD error.
+     - model bench at tt, ss and ff
+     - open (model)
+   * - L11
+     - The dynamic range of the stretch row had two readings, 9 dB apart.
+     - low
+     - dr_db is 20 · log10(0.354 V / v_n,rms), the rms of a 1 Vpp sine over the rms output noise from 17.5 to 52.5 MHz.
+     - unit test (114 µV rms gives 69.8 dB); model bench
+     - open (model)
