@@ -7,7 +7,7 @@ ifneq ($(TEMP),)
 AT := --at temp=$(TEMP)
 endif
 
-.PHONY: gmid tia blocks crossings test clean
+.PHONY: gmid tia blocks crossings layout extract test clean
 
 gmid:
 	$(PYTHON) gmid/sweep.py
@@ -39,6 +39,12 @@ crossings:
 	      --out build/crossings/$$bench-$$corner || exit 1; \
 	  done; \
 	done
+
+layout:
+	$(PYTHON) layout/tia_core.py
+
+extract: layout
+	signoff extract signoff/tia_core.toml
 
 test:
 	$(PYTHON) -m pytest -q tests
