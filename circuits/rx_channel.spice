@@ -6,7 +6,7 @@ xbias iref vbp vbpc vbb vbn vdd vss bias
 xbuf tia_out buf vbb vdd vss bus_buffer
 xoe buf bus oe vdd vss out_switch
 
-* wire loads, estimates until the channel is drawn
+* wires between blocks, estimates until the channel is drawn
 cw_tia_in tia_in vss 60f
 cw_tia_out tia_out vss 60f
 cw_buf buf vss 120f

@@ -84,46 +84,65 @@ No.    Change from the first cut                                            tt  
 12     1, 3 and the follower at 600 µm                                      −43.4   −39.0   −38.6   kept
 13     as 12 with the follower at 800 µm                                    −43.4   −41.4   −37.8   ff worse
 14     12 and 4                                                             −43.6   −38.3   −39.2   ss worse, 5 mW more
+15     12, MLD 2×1200/1 µm on a 1.67 µA/µm diode, MLC 1200/0.5 µm                   −39.4   −37.7   HD3 at ss 3 dB lower, HD2 not
+16     12 and an NMOS cascode 1800/0.5 µm, gate at 1.2 to 1.5 V                             −36.4   best gate voltage; −27.1 at 1.2 V
+17     12 and 4 with RD kept, A0 of 42 to 60                                −43.5   −38.6   −38.2   no gain
+18     as 17 with RD 27 % longer, A0 of 48 to 69                            −43.3   −38.7   −37.6   no gain, peaking 0.8 dB
 =====  ===================================================================  ======  ======  ======  ====================================
 
 Attempt 12 is kept. MBS runs at half its former current density on a diode of its own (vbb), behind an RC filter of 0.3 MHz, and its V_DSAT falls from 0.29 to 0.21 V. The native follower carries 2.5 mA over 600 µm, so its V_GS and the drain level stay where they were while the follower itself is more linear. The power at tt rises from 28.6 to 32.2 mW.
 
-With the mismatch rows at tt, ss and ff (``signoff run signoff/rx.toml --only spec``, 8 samples each) the worst THD is −37.7 dBc at ss, sample 2, and the nominal worst is −38.6 dBc at ff. That is 1.1 dB better than the first cut, but short of the −39 dBc that was set as the margin for drawing, so the item stands in the pending list with this figure.
+With the mismatch rows at tt, ss and ff (``signoff run signoff/rx.toml --only spec``, 8 samples each) the worst THD is −37.7 dBc at ss, sample 2, and the nominal worst is −38.6 dBc at ff. That is 1.1 dB better than the first cut, but short of the −39 dBc that was set as the margin for drawing, so the item stands in the pending list with this figure. Attempts 15 to 18 came after and were not kept.
 
 The bus_buffer testbench now drives the buffer at the channel's real tia_out level (1.15 and 1.25 V, ±0.55 V, through 60 Ω) with the out_switch and the bus as its load. Buffer and switch together give −53.9, −51.0 and −46.3 dBc at ss, tt and ff (``make blocks``), against the −50 dBc budgeted. At ff the HD2 at buf stays near −47.5 dBc whether MBF is 2000/0.5, 2000/0.8, 2000/1 or 4000/0.5 µm, whether MBS carries 3 or 4 mA, with the drain junctions of MBF or MBS removed, and with a 1 Ω source in place of 60 Ω. Its source is therefore not the drain modulation of MBF, the junctions or the input capacitance, and it is not found yet.
 
-The next lever is an NMOS cascode on MCS, which removes the drain modulation at ff and lets the drain move down for the load at ss. Attempt 5 shows why it needs care. At ff the drain reaches 0.9 V, and the cascode needs MCS's V_DSAT (0.37 V at ff) plus its own, so its gate must follow V_GS of an NMOS from 0 to 85 °C within about 0.1 V. CF must also grow, because the cascode removes the Cgd of MCS from the loop's damping.
+Attempt 16 settled the question of the NMOS cascode. With the drain modulation of MCS taken away, HD2 at tia_out at ff rose from −40.6 dBc to between −27 and −35 dBc for every cascode gate voltage from 1.2 to 1.5 V. The drain modulation had been cancelling part of the square-law HD2 of MCS, whose gate swings 35 to 55 mVpp because the loop gain at 35 MHz is only 1.7 to 2. A cascode therefore needs a higher loop gain at 70 MHz beside it, and more A0 alone (attempts 17 and 18) did not give that, because the drain pole sets the gain there. The remaining levers are a smaller capacitance on the MCS drain and a more linear input stage, and both change the architecture.
 
 Bias noise through MBS
 ----------------------
 
 The gate of MBS used to take vbp unfiltered. Its bias generators (XMN1, XMP0) gave 18.5 and 8.8 nA of the 108.2 nA at tt (noise bench shares). With MBS on its own filtered vbb, XMN1 gives 4.6 nA, XMP0 is below 2.5 nA, and the total is 106.3 nA. XMN2, which sets the cascode gate vbpc of the load, still gives 12.9 nA.
 
-Figures at ss and ff
---------------------
+Drawn core
+----------
 
-These come from ``signoff run signoff/rx.toml`` on the schematic.
+layout/tia_core.py draws the core in 158.5 × 166.0 µm. Every transistor is a finger array of 25 µm fingers with shared diffusion and its own tap rows, because Magic's full rules want every diffusion within 15 µm of a tap contact, so the 50 µm fingers of the MOS capacitors are drawn as two rows. The six copies of MSF are one array of 24 fingers, and MLD1 and MLD2 are one array of 64. RF is one straight res_high_po body of 1.41 × 3.5 µm with a dummy on each side, and it extracts at l = 3.5 µm as drawn. The same resistor drawn alone gave 1083.97 Ω in ngspice both from its schematic instance and from its extracted netlist (op point at tt). The MIM has its top plate on the output. vss is the only substrate tie.
 
-=================  ======  ======  ======
-Figure             tt      ss      ff
-=================  ======  ======  ======
-zt35 (dBΩ)         60.46   61.49   59.15
-f3db (MHz)         83.1    80.3    80.7
-peaking (dB)       0.03    0.04    0.02
-A0                 40.1    46.0    32.0
-phase margin (°)   62.6    62.5    64.7
-THD (dBc)          −42.3   −39.2   −37.6
-noise (nA rms)     108     100     126
-=================  ======  ======  ======
+The first drawing put 500.9 fF of wiring on the MCS drain net. The drain plates of MCS and MLC were then limited to the top 4 µm of their fingers, which brought it to 435.4 fF (extracted netlist, 118.5 fF of it to the load's cascode node and 83.0 fF to the input). On the extracted core f3db falls from 80.8 to 75.1 MHz at ss and from 68.2 to 63.6 MHz at ss and 85 °C, and the loop's crossover at tt from 58 to 54 MHz. The worst nominal THD moves from −38.6 to −38.3 dBc, and the worst with mismatch from −37.7 to −37.3 dBc (``signoff run signoff/rx.toml``).
 
-Three crossings were run with the ac and thd benches of the whole channel (``signoff sim signoff/rx.toml BENCH --corner C --at temp=T,vdd=V``). Every row held.
+The plan expected the RF width slip to pass LVS and be caught by zt35 on the extracted core. LVS refuses it instead (``XRF is res_high_po W=1.41 L=3.5 in the schematic and W=0.69 L=3.5 in the layout``), because the kit names each res_high_po width as its own device, and ``signoff extract`` then writes no netlist. The fault is therefore entered in signoff/tia_core.toml as caught by LVS.
 
-=========================  ============  ===========  =============  ==========
-Crossing                   zt35 (dBΩ)    f3db (MHz)   peaking (dB)   THD (dBc)
-=========================  ============  ===========  =============  ==========
-ss at 85 °C                61.45         66.9         0.02           −38.4
-ff at 0 °C                 59.10         96.8         0.03           −40.3
-ff at 85 °C and 3.135 V    59.02         76.8         0.02           −39.9
-=========================  ============  ===========  =============  ==========
+Corners and crossings
+---------------------
 
-ss at 85 °C has the smallest f3db margin seen. The crossings sf, fs, ss with resistors low and ff with resistors high need corners of their own and are not run yet, and neither are the other benches at the crossings.
+The crossings were run with ``make crossings`` (benches/crossings.toml), first on the schematic of attempt 12 and then with the extracted core, which took ac and thd. Each is a corner of its own, with the resistors and capacitors at the corner's own setting unless the name says otherwise. The phase margin is that of the loop in the ac bench.
+
+=====================================  ========  =========  =========  ====  ======  ========  =========
+Crossing, schematic                    zt35      f3db       peaking    A0    PM      THD       noise
+                                       (dBΩ)     (MHz)      (dB)             (°)     (dBc)     (nA)
+=====================================  ========  =========  =========  ====  ======  ========  =========
+ss, 3.135 V, 85 °C                     61.64     68.2       0.24       38.0  61.6    −38.9     126.1
+ff, 3.465 V, 0 °C                      59.13     97.0       0.44       38.8  57.9    −42.0     97.2
+ff, 3.135 V, 85 °C                     59.16     78.6       0.08       31.2  62.3    −40.5     125.4
+sf, 3.135 V, 85 °C                     60.59     74.5       0.22       34.8  61.1    −38.8     124.3
+fs, 3.465 V, 0 °C                      60.56     88.7       0.53       43.4  57.5    −45.3     98.1
+ss, 3.135 V, 85 °C, passives low       59.03     77.4       0.06       30.3  62.9    −38.2     126.8
+ff, 3.465 V, 0 °C, passives high       61.77     83.8       0.54       48.6  57.7    −40.9     96.8
+=====================================  ========  =========  =========  ====  ======  ========  =========
+
+The function bench held at every crossing on the schematic, with both selections within 0.03 dB of the zt35 above and at most 28.5 nA into the bus with oe low (sf at 85 °C).
+
+=====================================  ========  =========  =========  ====  ======  ========
+Crossing, extracted core               zt35      f3db       peaking    A0    PM      THD
+                                       (dBΩ)     (MHz)      (dB)             (°)     (dBc)
+=====================================  ========  =========  =========  ====  ======  ========
+ss, 3.135 V, 85 °C                     61.58     63.6       0.17       38.0  61.9    −38.6
+ff, 3.465 V, 0 °C                      59.22     89.9       0.41       38.8  57.6    −40.8
+ff, 3.135 V, 85 °C                     59.22     73.3       0.06       31.2  61.8    −40.2
+sf, 3.135 V, 85 °C                     60.62     69.3       0.19       34.8  60.9    −38.9
+fs, 3.465 V, 0 °C                      60.59     82.5       0.43       43.4  58.0    −43.6
+ss, 3.135 V, 85 °C, passives low       59.04     72.6       0.01       30.2  62.8    −37.9
+ff, 3.465 V, 0 °C, passives high       61.82     77.2       0.48       48.6  57.7    −40.1
+=====================================  ========  =========  =========  ====  ======  ========
+
+Every row holds at every crossing. ss at 85 °C has the least bandwidth, 63.6 MHz on the extracted core, so it is held in CI by the row f3db_ss_hot. The least THD is at ss, 85 °C with the passives low (−37.9 dBc).

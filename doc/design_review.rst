@@ -18,49 +18,49 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - THD budgeted at the worst corner with the loop gain at 2f. The first cut (MCS 700/1 µm) gave −34.7 dBc at tt, dominated by the drain modulation of MCS; MCS at L = 2 µm fixed it (design notes, THD).
      - thd and thd_mismatch rows at every corner
-     - met: −42.3, −39.2, −37.6 dBc
+     - met: −42.6, −38.5, −38.3 dBc on the extracted core
    * - R2
      - An RC filter on the MLD gate turns the load into a resistor in the band, A0 falls from 40 to 25 and f3db at ss to 33 to 59 MHz.
      - high
      - MLD is cascoded by MLC, the filter capacitor is 10 pF, and the cascode gate is decoupled too.
      - f3db row at ss; ac bench prints A0 and phase margin
-     - met: 80.3 MHz at ss, A0 46
+     - met: 75.1 MHz at ss, A0 46, extracted core
    * - R3
      - The drain pole sits at 65 to 90 MHz and A0 has no ceiling, so peaking at ff reaches 1.6 to 3.3 dB for A0 of 60 to 100.
      - medium
      - A0 is bounded by RD (about 3.1 kΩ) to 32 to 46, and CF with the Cgd of MCS damps the loop to 63 degrees of phase margin.
      - peaking row at every corner; crossing at ff and 0 °C
-     - met: peaking ≤ 0.04 dB; crossing pending
+     - met: peaking ≤ 0.37 dB at the corners and ≤ 0.48 dB at the crossings, extracted core
    * - R4
      - RF of 1.15 to 1.25 kΩ puts zt35 at 61.1 to 61.8 dBΩ at tt and 62.3 dBΩ at ss.
      - medium
      - RF is 1.09 kΩ, one straight res_high_po body, chosen from the closed-loop ac run.
      - zt35 row at every corner; crossings with res low at ss and res high at ff
-     - met: 60.46 dBΩ at tt, 61.49 at ss; crossings pending
+     - met: 60.61 dBΩ at tt, 61.59 at ss, 59.04 to 61.82 at the crossings, extracted core
    * - R5
      - A bent RF extracts 2 to 3 dB high, because LVS does not compare resistor bodies.
      - high
      - RF is one straight body with a dummy on each side in the layout.
      - zt35 on the extracted core
-     - not built yet (tia_core_layout)
+     - met: zt35 59.35 to 61.59 dBΩ on the extracted core
    * - R6
      - A circuit fault in RF can never be caught once tia_core is drawn.
      - high
      - The RF width slip becomes the layout fault; the circuit faults go into blocks that stay schematic (one-finger series switch, one-finger MBS).
      - faults check
-     - not built yet (fault_series_switch, fault_mbs, fault_rf_half_width)
+     - partly: the one-finger MBS is caught by thd and the RF width slip by LVS of the drawn core; the series-switch fault is not built yet (fault_series_switch)
    * - R7
      - The kit gives a fully-on nfet_g5v0d10v5 too little, or negative, thermal noise, so inoise reads low or nan.
      - medium
      - The noise bench prints every device's share and fails on nan. Where the kit gives the selected switch less than 4kT/ron, its share is replaced by 4kT/ron taken to the bus through a current injected across it; other negative shares count as zero.
      - one-switch run at each corner (design notes); noise row at every corner
-     - met: 108, 100, 126 nA, switch corrected at every corner
+     - met: 104, 97, 122 nA, switch corrected at every corner
    * - R8
      - MBF near weak inversion puts 3 to 5 pF on tia_out and buf, while a long channel drives MBS into triode at the top of the swing at ss.
      - medium
      - MBF is 2 mm at the minimum length of 0.5 µm; its capacitances are in the loop and buffer simulations.
      - thd row at ss; crossing runs
-     - met: −39.2 dBc at ss; crossings pending
+     - met: −38.5 dBc at ss; every crossing holds
    * - R9
      - A model built on the single-pole loop formula misses model_zt35 by 0.5 to 0.8 dB.
      - medium
@@ -76,9 +76,9 @@ The plan of the channel was reviewed before design work by reading the requireme
    * - L1
      - THD has 1.0 dB of margin at ff with mismatch (−37.0 dBc, sample 2), and the drawn core adds capacitance on the MCS drain and tia_out that lowers the loop gain further.
      - high
-     - Fourteen attempts are recorded (design notes, THD margin for drawing). MBS on its own filtered bias and the follower at 2.5 mA over 600 µm brought the worst to −38.6 dBc nominal and −37.7 dBc with mismatch. The −39 dBc target for drawing is not reached; the NMOS cascode on MCS is the next lever.
+     - Eighteen attempts are recorded (design notes, THD margin for drawing). MBS on its own filtered bias and the follower at 2.5 mA over 600 µm brought the worst on the schematic to −38.6 dBc nominal and −37.7 dBc with mismatch, and on the extracted core to −38.3 and −37.3 dBc. The −39 dBc target is not reached. An NMOS cascode on MCS made HD2 worse, because the drain modulation it removes was cancelling part of the square-law HD2 of MCS.
      - thd and thd_mismatch rows at every corner on the extracted core; crossings
-     - STATE_L1
+     - open: thd rows met, −38.3 dBc nominal and −37.3 dBc with mismatch on the extracted core (thd_margin)
    * - L2
      - The gate of MBS takes vbp unfiltered, so the bias generators add about 25 nA in quadrature at the bus.
      - low
@@ -90,7 +90,7 @@ The plan of the channel was reviewed before design work by reading the requireme
      - medium
      - The locked mismatch rows run at tt, ss and ff.
      - zt35_mismatch and thd_mismatch rows
-     - STATE_L3
+     - met: zt35 59.16 to 61.66 dBΩ, THD −37.3 dBc at worst
    * - L4
      - The block testbenches had a runner of their own that typed the corners a second time.
      - low
@@ -126,7 +126,7 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - The row f3db_ss_hot runs the ac bench at ss and 85 °C in CI, and the crossings are run again on the extracted core.
      - f3db_ss_hot row; crossings after drawing
-     - STATE_L9
+     - met: 63.6 MHz on the extracted core
    * - L10
      - Harmonic coefficients from DC transfer curves read the core's HD2 about 5 dB low and miss the switch's HD2 into the bus capacitance.
      - medium

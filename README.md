@@ -8,34 +8,40 @@ spurfree-cmut-rx is one receive channel of a CMUT ultrasound imaging chip, built
           │ MS0 series    ├───────►│ MCS ─► MSF ─┬──────────┼────────►│ MBF     ├────►│ TG   ├───► bus
  ele1 ───►│ MS1 series    │    ▲   │ MLD,MLC MSK │          │         │ MBS     │     │      │
           │ MH0, MH1 shunt│    └───┼──── RF (CF) ◄┘          │         └────▲────┘     └──▲───┘
- sel  ───►└───────────────┘        └──────▲──────▲───────────┘              │ vbp          │ oe
+ sel  ───►└───────────────┘        └──────▲──────▲───────────┘              │ vbb          │ oe
                                      vbp, vbpc   │ vbn     ┌──────┐         │
  iref ───────────────────────────────────────────────────►│ bias ├─────────┘
                                                            └──────┘
 ```
 
-The series switch of the selected element connects it to the TIA input, and the shunt switch of the other element grounds it. The TIA is a common-source NMOS (MCS) with a cascoded PMOS current-source load (MLD, MLC), followed by a native source follower (MSF), with one straight res_high_po resistor (RF) and a MIM capacitor (CF) in the feedback. The native follower keeps the MCS drain only about 0.3 V above the output, which leaves the cascoded load in saturation at the slow, cold corner. There is no differential pair, whose idle half would add input-referred noise. The bus follower (MBF) has its n-well tied to its source, so its gain has no body effect.
+The series switch of the selected element connects it to the TIA input, and the shunt switch of the other element grounds it. The TIA is a common-source NMOS (MCS) with a cascoded PMOS current-source load (MLD, MLC), followed by a native source follower (MSF), with one straight res_high_po resistor (RF) and a MIM capacitor (CF) in the feedback. The native follower keeps the MCS drain only about 0.3 to 0.5 V above the output, which leaves the cascoded load in saturation at the slow, cold corner. The bus current source (MBS) runs at a low current density from a bias line of its own (vbb), filtered inside bus_buffer, so it stays in saturation at the top of the bus swing at ss and adds no bias noise. There is no differential pair, whose idle half would add input-referred noise. The bus follower (MBF) has its n-well tied to its source, so its gain has no body effect.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rx.toml` on the schematic (transistor-level netlists with estimated junction areas and wire loads); nothing is extracted from a layout yet. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). Mismatch rows use 8 fixed-seed samples at tt.
+The figures below come from `signoff run signoff/rx.toml` with tia_core drawn and extracted: its extracted netlist (build/extracted/tia_core.spice, written by `make extract` or by the run itself) is simulated in place of its schematic, and the other blocks are transistor-level schematics with estimated junction areas. The wires between blocks are estimates in rx_channel. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.46 | 61.49 | 59.15 | schematic |
-| Upper −3 dB frequency | ≥ 60 MHz | 83.1 | 80.3 | 80.7 | schematic |
-| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.03 | 0.04 | 0.02 | schematic |
-| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −42.3 | −39.2 | −37.6 | schematic |
-| Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 108 | 100 | 126 | schematic |
-| Isolation of the unselected element, worse selection | ≤ −40 dB | −82.3 | −82.6 | −80.7 | schematic |
-| Supply power, idle | ≤ 40 mW at tt | 28.6 | | | schematic |
-| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.46 | 61.49 | 59.15 | schematic |
-| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.25 to 60.58 | | | schematic |
-| THD over mismatch | ≤ −36 dBc | −42.5 to −41.4 | | | schematic |
-| Bus current with oe low | ≤ 1000 nA | 0.5 | 0.3 | 11.8 | schematic |
+| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.61 | 61.59 | 59.35 | extracted core |
+| Upper −3 dB frequency | ≥ 60 MHz | 77.8 | 75.1 | 76.4 | extracted core |
+| Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 63.6 | | extracted core |
+| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.36 | 0.37 | 0.18 | extracted core |
+| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −42.6 | −38.5 | −38.3 | extracted core |
+| Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.004 | 1.007 | 1.005 | extracted core |
+| Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 104 | 97 | 122 | extracted core |
+| Isolation of the unselected element, worse selection | ≤ −40 dB | −82.3 | −82.6 | −80.7 | extracted core |
+| Supply power, idle | ≤ 40 mW at tt | 32.2 | | | extracted core |
+| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.61 to 60.62 | 61.59 to 61.62 | 59.35 to 59.36 | extracted core |
+| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.42 to 60.68 | 61.42 to 61.66 | 59.16 to 59.43 | extracted core |
+| THD over mismatch | ≤ −36 dBc | −42.9 to −42.3 | −39.4 to −37.3 | −38.7 to −38.0 | extracted core |
+| Bus current with oe low | ≤ 1000 nA | 0.5 | 0.3 | 11.8 | extracted core |
 | Model against transistors, zt35 | ±0.5 dB | not built | | | model |
 
-The loop gain at low frequency (A0) is 40, 46 and 32 at tt, ss and ff, with a phase margin of 63, 63 and 65 degrees at a crossover near 60 MHz (ac bench, schematic). The rows on the extracted core, the Python model, its stretch rows and the planted faults of the plan are not built yet; signoff/pending lists them.
+The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 17 devices and 7 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (58.9, 59.4 and 60.3 degrees at tt, ss and ff, at least 45 required). The core measures 158.5 × 166.0 µm (26,321 µm²).
+
+The loop gain at low frequency (A0) is 40, 46 and 32 at tt, ss and ff, with a phase margin of 59, 59 and 60 degrees at a crossover near 53 MHz (ac bench, extracted core). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
+
+The worst THD over corners and mismatch is −37.3 dBc, short of the −39 dBc margin that the design set itself before drawing, and the buffer and output switch give −46.3 dBc at ff against −50 dBc budgeted. Both stand in signoff/pending, and doc/design_notes.rst records the attempts. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the extracted core, and every row holds there (design notes).
 
 ## Use
 
@@ -46,11 +52,13 @@ make tia CORNER=ss TEMP=0    # ac, noise and a 35 MHz transient of the whole cha
 make test                    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner.
+`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws tia_core into build/layout/tia_core.gds, and `make extract` checks and extracts it through signoff. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
 
-The tools are ngspice 45, Python 3.11 with the packages pinned in requirements.txt, GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run installs the Python packages into a virtual environment, rebuilds the device tables and sizes, and runs `make test`.
+The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout picture doc/tia_core_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run installs the Python packages into a virtual environment, rebuilds the device tables and sizes, draws the core and runs `make test`.
 
 The channel holds no clocked or synthesised logic: sel and oe are static pins, decoded by inverters inside input_select and out_switch. The logic parts of the sign-off check (self-checking bench, reset test in Icarus, OpenROAD flow and logic fault) therefore do not apply.
+
+![tia_core layout](doc/tia_core_layout.png)
 
 ## Pins
 
@@ -68,11 +76,12 @@ The channel holds no clocked or synthesised logic: sel and oe are static pins, d
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level rx_channel |
-| benches/ | one ngspice deck a row of the specification; benches/blocks/ holds the block testbenches |
+| benches/ | one ngspice deck a row of the specification, the core's loop bench and the crossings configuration; benches/blocks/ holds the block testbenches and their configuration |
 | spurfree/ | raw-file reader, harmonic extraction, noise integration and the noise budget, run as the benches' post scripts |
 | gmid/ | device sweeps and the sizing script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and the generated sizing table |
+| layout/ | the gdstk script that draws tia_core, and its plot script |
+| signoff/ | the sign-off configurations of the channel (rx) and of the drawn core (tia_core), the locked limits and the pending list |
+| doc/ | design review, design notes, the generated sizing table and the layout picture |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 
 The reference for the channel is X. Huang, H.-K. Cha, D. Zhao, B. Guo, M. Je and H. Yu, "Transimpedance Amplifier for Integrated 3D Ultrasound Biomicroscope Applications", International Journal of Electrical, Electronic and Communication Sciences, vol. 6, no. 9, 2012, sections II and III.
