@@ -7,7 +7,7 @@ ifneq ($(TEMP),)
 AT := --at temp=$(TEMP)
 endif
 
-.PHONY: gmid tia blocks crossings layout extract test clean
+.PHONY: gmid tia blocks crossings layout extract picture test clean
 
 gmid:
 	$(PYTHON) gmid/sweep.py
@@ -45,6 +45,10 @@ layout:
 
 extract: layout
 	signoff extract signoff/tia_core.toml
+
+# doc/tia_core_layout.png, with the klayout module of the kit's python
+picture: layout
+	$(PYTHON_EXE) layout/plot.py
 
 test:
 	$(PYTHON) -m pytest -q tests

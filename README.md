@@ -52,7 +52,7 @@ make tia CORNER=ss TEMP=0    # ac, noise and a 35 MHz transient of the whole cha
 make test                    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws tia_core into build/layout/tia_core.gds, and `make extract` checks and extracts it through signoff. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
+`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws tia_core into build/layout/tia_core.gds, `make extract` checks and extracts it through signoff, and `make picture` redraws doc/tia_core_layout.png. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
 
 The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout picture doc/tia_core_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run installs the Python packages into a virtual environment, rebuilds the device tables and sizes, draws the core and runs `make test`.
 
