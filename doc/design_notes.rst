@@ -90,7 +90,7 @@ No.    Change from the first cut                                            tt  
 18     as 17 with RD 27 % longer, A0 of 48 to 69                            −43.3   −38.7   −37.6   no gain, peaking 0.8 dB
 =====  ===================================================================  ======  ======  ======  ====================================
 
-Attempt 12 is kept. MBS runs at half its former current density on a diode of its own (vbb), behind an RC filter of 0.3 MHz, and its V_DSAT falls from 0.29 to 0.21 V. The native follower carries 2.5 mA over 600 µm, so its V_GS and the drain level stay where they were while the follower itself is more linear. The power at tt rises from 28.6 to 32.2 mW.
+Attempt 12 is kept. MBS runs at half its former current density on a diode of its own (vbb), behind an RC filter of 0.3 MHz, and its V_DSAT falls from 0.29 to 0.21 V. The native follower carries 2.5 mA over 600 µm, so its V_GS and the drain level stay where they were while the follower itself is more linear. The power at tt rises from 28.6 to 32.2 mW. The faster follower also damps the loop less. Peaking rises from 0.04 to 0.47 dB at ss and the phase margin at tt falls from 63 to 59 degrees (ac bench, schematic), both still far inside the peaking row's 1.5 dB. zt35 at ss rises by 0.1 dB to 61.6 dBΩ.
 
 With the mismatch rows at tt, ss and ff (``signoff run signoff/rx.toml --only spec``, 8 samples each) the worst THD is −37.7 dBc at ss, sample 2, and the nominal worst is −38.6 dBc at ff. That is 1.1 dB better than the first cut, but short of the −39 dBc that was set as the margin for drawing, so the item stands in the pending list with this figure. Attempts 15 to 18 came after and were not kept.
 
