@@ -42,6 +42,8 @@ The first thd bench never finished. Each ngspice analysis opens a new plot, so t
 
 ngspice writes no raw file and still exits 0 when ``write`` names a plot that does not exist, and an ascii number cut short still parses. Fix: every post script fails on a missing file, and the raw reader treats a line without its newline as truncation.
 
+After the follower change the ac bench printed phase margins of 415 to 422 degrees. The continuous phase of the loop gain had passed once round before the crossover, and the margin is taken from it directly. Fix: the ac and core benches subtract 360 degrees from a margin above 180.
+
 Thermal noise of a fully-on switch
 ----------------------------------
 
