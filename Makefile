@@ -7,7 +7,7 @@ ifneq ($(TEMP),)
 AT := --at temp=$(TEMP)
 endif
 
-.PHONY: gmid tia blocks crossings layout extract picture test clean
+.PHONY: gmid tia blocks crossings layout extract picture model datasheet test clean
 
 gmid:
 	$(PYTHON) gmid/sweep.py
@@ -49,6 +49,19 @@ extract: layout
 # doc/tia_core_layout.png, with the klayout module of the kit's python
 picture: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# the model bench at each corner, in parallel, then the long records of each model
+model:
+	@pids=""; for corner in $(CORNERS); do \
+	  signoff sim signoff/rx.toml model --corner $$corner --samples 0 --out build/model/$$corner \
+	    > build/model-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do cat build/model-$$corner.log; done; exit $$status
+	$(PYTHON) -m spurfree.records build/model
+
+# doc/datasheet.rst and its plots, from make test's signoff run and make model
+datasheet:
+	$(PYTHON) -m spurfree.datasheet --run build/signoff/rx --model build/model --doc doc
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -36,6 +36,7 @@ op
 
 * transimpedance from ele0 to the bus
 ac dec 100 1e3 2e9
+write ac.raw v(bus)
 meas ac zt35_db find vdb(bus) at=35e6
 meas ac zt1_db find vdb(bus) at=1e6
 meas ac zmax_db max vdb(bus) from=1e6 to=2e9

@@ -90,6 +90,7 @@ No.    Change from the first cut                                            tt  
 16     12 and an NMOS cascode 1800/0.5 µm, gate at 1.2 to 1.5 V                             −36.4   best gate voltage; −27.1 at 1.2 V
 17     12 and 4 with RD kept, A0 of 42 to 60                                −43.5   −38.6   −38.2   no gain
 18     as 17 with RD 27 % longer, A0 of 48 to 69                            −43.3   −38.7   −37.6   no gain, peaking 0.8 dB
+19     12 drawn, and the bias mirrors on the reference diode (extracted)    −44.1   −38.9   −38.9   kept, see bias coupling below
 =====  ===================================================================  ======  ======  ======  ====================================
 
 Attempt 12 is kept. MBS runs at half its former current density on a diode of its own (vbb), behind an RC filter of 0.3 MHz, and its V_DSAT falls from 0.29 to 0.21 V. The native follower carries 2.5 mA over 600 µm, so its V_GS and the drain level stay where they were while the follower itself is more linear. The power at tt rises from 28.6 to 32.2 mW. The faster follower also damps the loop less. Peaking rises from 0.04 to 0.47 dB at ss and the phase margin at tt falls from 63 to 59 degrees (ac bench, schematic), both still far inside the peaking row's 1.5 dB. zt35 at ss rises by 0.1 dB to 61.6 dBΩ.
@@ -104,6 +105,39 @@ Bias noise through MBS
 ----------------------
 
 The gate of MBS used to take vbp unfiltered. Its bias generators (XMN1, XMP0) gave 18.5 and 8.8 nA of the 108.2 nA at tt (noise bench shares). With MBS on its own filtered vbb, XMN1 gives 4.6 nA, XMP0 is below 2.5 nA, and the total is 106.3 nA. XMN2, which sets the cascode gate vbpc of the load, still gives 12.9 nA.
+
+Bias coupling through the follower sink
+---------------------------------------
+
+The model bench holds tia_in through 1 F and reads the core's gain in place. On the extracted core that gain rose from 39 at 1 kHz to 82 near 0.5 MHz, and at 10 MHz it lagged by 27 degrees where its drain pole accounts for 12. The whole channel showed the same thing as a 0.3 dB bump at 0.34 MHz (ac bench at tt). Holding vbn at AC ground in a copy of the core deck removed both, and holding vbp or vbb did not. The Cgd of the follower sink MSK couples tia_out onto vbn, and vbn also drove the gates of the three mirrors XMN1, XMN2 and XMN3. vbp and vbpc therefore moved with the output and turned the load current up as the output rose, a positive feedback through the bias lines. Within the band it cost gain and phase, 25.1 against 27.1 in |A| at 35 MHz.
+
+The mirrors now take their gate from the reference diode, and the RC filter of XRN and XCN serves the follower sink alone. vbp and vbb keep the RC filters inside tia_core and bus_buffer, and vbpc its capacitor. With the extracted core, one bench at a time with ``signoff sim``, the change gives:
+
+===================  =================  =================  =================
+Figure               tt                 ss                 ff
+===================  =================  =================  =================
+zt35 (dBΩ)           60.61 → 60.41      61.59 → 61.39      59.35 → 59.18
+f3db (MHz)           77.8 → 80.2        75.1 → 77.2        76.4 → 78.9
+peaking (dB)         0.36 → 0.54        0.37 → 0.50        0.18 → 0.41
+phase margin (°)     58.9 → 60.6        59.4 → 61.3        60.3 → 61.8
+THD (dBc)            −42.6 → −44.1      −38.5 → −38.9      −38.3 → −38.9
+noise (nA)           104 → 106          97 → 99            122 → 124
+===================  =================  =================  =================
+
+Peaking is read against the level at 1 MHz, which the bump no longer lifts, so it rises although the loop has more phase margin. The mirrors now carry the reference diode's own noise, which the filters downstream take out of the band except for about 2 nA. With 8 mismatch samples at ss and at ff (``signoff sim signoff/rx.toml thd --samples 8``) the worst THD is −37.6 dBc at ss, sample 3, against −37.3 dBc before, and −38.6 dBc at ff. The −39 dBc margin is still not reached.
+
+Model
+-----
+
+spurfree/model.py solves the closed loop from block runs of the same corner, which the model bench (spurfree/modelbench.py) makes through the corner's header and cells. benches/model/core.sp holds the extracted core with the bias block, the bus buffer, the output switch, the bus load and the channel's wire estimates, and drives tia_in through 1 F, so the loop through RF still sets every DC level. One ac run with tia_in driven and one with a current into tia_out give the two-port, the loaded gain A and the buffer's gain, a current into the bus gives the buffer's output resistance, two .noise runs give the densities at tia_out and at the bus, and a 35 MHz transient at the drive that gives 1 Vpp on the bus gives the harmonics. benches/model/select.sp gives the switch's two-port with both of its sides at the level of tia_in. The bench then runs benches/ac.sp and benches/thd.sp unchanged for the transistors' zt35 and THD.
+
+A is fitted from 10 MHz to 1 GHz with one zero and two poles, and the gate capacitance from the same range with the Miller part behind a pole of its own (36 MHz at tt). RF is taken at 1 kHz, where it is the resistor alone. The real part of the feedback admittance at 35 MHz reads 1.5 % lower, through the follower's capacitances, and that accounts for 0.11 dB of the −0.15 dB by which the model reads low at every corner. The fitted A accounts for 0.05 dB.
+
+The first draft of the noise model referred the amplifier's voltage noise through the whole node admittance at tia_in and gave 119 nA against the noise bench's 104 nA (tt, before the bias change). The amplifier's own noise moves the MCS drain by itself, so it drives no Miller current through Cgd, and the Miller part is now left out of that admittance. The model then gives 106.0, 98.1 and 123.4 nA against 106.2, 98.6 and 123.6 nA from the noise bench at tt, ss and ff.
+
+The model's THD differs from the channel transient by +0.5, +1.7 and −1.6 dB at tt, ss and ff (model bench). Its harmonics are phasor sums of the core's, divided by 1 + T at their own frequency, and the buffer's, which nearly cancel or add depending on a few tens of degrees of phase. The model holds no term for the second harmonic that the loop feeds back and the core mixes into the third, and it scales each stage's harmonics with amplitude as a weak nonlinearity, so its amplitude sweep says nothing about clipping.
+
+The series-switch fault gives MS0 one finger. The model then reads ron as 375 Ω and its f3db as 8.8 MHz, against 8.7 MHz from the ac bench at tt, and its zt35 still agrees with the transistors within 0.13 dB.
 
 Drawn core
 ----------

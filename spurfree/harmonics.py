@@ -60,7 +60,8 @@ def coherent_samples(time, f0, periods):
     )
 
 
-def harmonics(time, values, f0, periods, order=5):
+def phasors(time, values, f0, periods, order=5):
+    """Cosine phasors of the harmonics 1 to order of a coherent record, and its mean."""
     values = np.asarray(values, dtype=float)
     if np.shape(time) != values.shape:
         raise CoherenceError(f"time has {np.size(time)} samples but values has {values.size}")
@@ -77,18 +78,32 @@ def harmonics(time, values, f0, periods, order=5):
         )
 
     spectrum = np.fft.rfft(values[:samples])
-    amplitudes = 2.0 * np.abs(spectrum) / samples
-    fundamental = amplitudes[periods]
-    if fundamental <= 0:
+    lines = {n: complex(2.0 * spectrum[n * periods] / samples) for n in range(1, int(order) + 1)}
+    if abs(lines[1]) <= 0:
         raise CoherenceError("fundamental amplitude is zero")
+    return lines, float(spectrum[0].real / samples)
 
-    ratios = {n: amplitudes[n * periods] / fundamental for n in range(2, int(order) + 1)}
+
+def relative(lines):
+    """Each harmonic over the fundamental, in the phase frame where the fundamental is a cosine."""
+    rotation = lines[1] / abs(lines[1])
+    return {n: line / abs(lines[1]) / rotation**n for n, line in lines.items() if n > 1}
+
+
+def thd_of(ratios):
+    with np.errstate(divide="ignore"):
+        return float(10.0 * np.log10(sum(abs(ratio) ** 2 for ratio in ratios.values())))
+
+
+def harmonics(time, values, f0, periods, order=5):
+    lines, dc = phasors(time, values, f0, periods, order)
+    fundamental = abs(lines[1])
+    ratios = {n: abs(line) / fundamental for n, line in lines.items() if n > 1}
     with np.errstate(divide="ignore"):
         levels = {n: float(20.0 * np.log10(ratio)) for n, ratio in ratios.items()}
-        thd = float(10.0 * np.log10(sum(ratio**2 for ratio in ratios.values())))
     return Harmonics(
         fundamental=float(fundamental),
-        dc=float(spectrum[0].real / samples),
+        dc=dc,
         levels_dbc=levels,
-        thd_dbc=thd,
+        thd_dbc=thd_of(ratios),
     )

@@ -1,0 +1,498 @@
+import argparse
+import csv
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import model as equations
+from .modelbench import load
+from .rawfile import read_raw
+from .records import model_file
+from .worst import extremes, worst
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+GENERATOR = "python3 -m spurfree.datasheet (make datasheet)"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# inputs
+
+def specification(config):
+    """Every [[spec]] row of a configuration and the files that it includes, in order."""
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    rows = []
+    if "include" in settings:
+        rows += specification(ROOT / settings["include"])
+    rows += settings.get("spec", [])
+    return rows
+
+
+def corners(config):
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    found = []
+    if "include" in settings:
+        found += corners(ROOT / settings["include"])
+    return found + settings.get("corner", [])
+
+
+def values(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make test first")
+    table = {}
+    with open(path, newline="") as handle:
+        for line in csv.DictReader(handle):
+            table.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+    return table
+
+
+def report(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make test first")
+    return json.loads(path.read_text())
+
+
+def printed(log):
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def commit():
+    try:
+        head = subprocess.run(
+            ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True
+        ).stdout.strip()
+        dirty = subprocess.run(
+            ["git", "status", "--porcelain", "--untracked-files=no"],
+            cwd=ROOT,
+            capture_output=True,
+            text=True,
+            check=True,
+        ).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
+# judging a row
+
+def judge(row, found):
+    """Worst value of a row, where it was, and its margin to the limit that it is nearest."""
+    numbers = [value for _, value in found]
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        least, greatest = extremes(numbers)
+        value = least if least - low < high - greatest else greatest
+        margin = min(least - low, high - greatest)
+    elif high is not None:
+        value = worst(numbers, higher_is_worse=True)
+        margin = high - value
+    elif low is not None:
+        value = worst(numbers, higher_is_worse=False)
+        margin = value - low
+    else:
+        raise DatasheetError(f"row {row['name']} has no limit")
+    where = next(place for place, number in found if number == value)
+    return value, where, margin
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"≥ {low:g}" if low is not None else f"≤ {high:g}"
+
+
+def description(row):
+    """The row's words without the trailing source in parentheses, which has a column of its own."""
+    return re.sub(r"\s*\([^()]*\)$", "", row["about"])
+
+
+def source(row):
+    return "model" if row["figure"].startswith("model.") else "transistors, extracted core"
+
+
+# text
+
+def table(header, rows):
+    cells = [header] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return "\n".join([rule, line(cells[0]), rule, *map(line, cells[1:]), rule])
+
+
+def number(value, digits=3):
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}"
+    places = max(0, digits - 1 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{places}f}".replace("-", "−")
+
+
+# plots
+
+def plot_transimpedance(models, runs, path):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    frequency = np.logspace(6, 9, 400)
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+        plot = read_raw(runs[corner] / "ac.raw")[0]
+        measured = np.real(plot["frequency"])
+        keep = (measured >= 1e6) & (measured <= 1e9)
+        axes.semilogx(measured[keep], 20 * np.log10(np.abs(plot["v(bus)"][keep])), color=color,
+                      label=f"{corner}, extracted core")
+        axes.semilogx(frequency, equations.transimpedance_db(models[corner], frequency), "--",
+                      color=color, label=f"{corner}, model")
+    axes.axvspan(17.5e6, 52.5e6, color="0.9", zorder=0)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBΩ)")
+    axes.set_ylim(30, 66)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=3, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+def plot_noise(models, path):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    frequency = np.logspace(6, np.log10(2e8), 300)
+    for corner in CORNERS:
+        density = equations.input_noise_density(models[corner], frequency)
+        axes.loglog(frequency, density * 1e12, label=f"{corner}, model")
+    axes.axvspan(17.5e6, 52.5e6, color="0.9", zorder=0)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/√Hz)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+def plot_distortion(records, path):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+        sweep = records[corner]["sweep"]
+        amplitude = [row["vpp"] for row in sweep]
+        axes.plot(amplitude, [row["thd_dbc"] for row in sweep], color=color, label=f"THD {corner}")
+        if corner == "tt":
+            axes.plot(amplitude, [row["hd2_dbc"] for row in sweep], ":", color=color, label="HD2 tt")
+            axes.plot(amplitude, [row["hd3_dbc"] for row in sweep], "-.", color=color, label="HD3 tt")
+    axes.axhline(-36, color="k", linewidth=0.8)
+    axes.set_xlabel("output amplitude at the bus (Vpp)")
+    axes.set_ylabel("distortion (dBc)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+def plot_spectrum(record, waveform, path):
+    import matplotlib.pyplot as plt
+
+    points = waveform.size
+    rate = points * equations.F0_HZ / record["periods"]
+    amplitude = np.abs(np.fft.rfft(waveform)) * 2 / points
+    frequency = np.arange(amplitude.size) * rate / points
+    level = 20 * np.log10(amplitude[1:] / amplitude[record["periods"]])
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.plot(frequency[1:] / 1e6, level, linewidth=0.4)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("level (dBc)")
+    axes.set_ylim(-130, 5)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+# the document
+
+DESIGN = """\
+spurfree-cmut-rx is one receive channel of a CMUT ultrasound imaging chip in SKY130, built from the
+5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5) and the native 5 V NMOS (nfet_05v0_nvt). The selected
+element's series switch connects it to a single-ended resistive-feedback transimpedance amplifier,
+while the other element is grounded by its shunt switch. The amplifier is a common-source NMOS with a
+cascoded PMOS current-source load and a native source follower, closed by one straight res_high_po
+resistor with a MIM capacitor across it. A PMOS source follower drives the column bus through an
+output-enable transmission gate. The channel has no trim, so every figure is untrimmed."""
+
+PINS = [
+    ("ele0, ele1", "analog in", "CMUT element electrodes, 44 pF each plus 1 pF of flip-chip parasitic"),
+    ("bus", "analog out", "column bus, 3.2 pF ∥ 310 kΩ"),
+    ("sel", "static in, 3.3 V CMOS", "low selects ele0, high selects ele1"),
+    ("oe", "static in, 3.3 V CMOS", "high connects the buffer to the bus"),
+    ("iref", "bias in", "50 µA sunk into the pin"),
+    ("vdd, vss", "supply", "3.135 to 3.465 V"),
+]
+
+
+def corner_text(corner):
+    parts = [f"{corner['vdd']:g} V", f"{corner['temp']:g} °C"]
+    if corner.get("res"):
+        parts.append(f"resistors and capacitors {corner['res']}")
+    return f"{corner['name']} ({', '.join(parts)})"
+
+
+def write(arguments):
+    run = Path(arguments.run)
+    folder = Path(arguments.model)
+    doc = Path(arguments.doc)
+    config = ROOT / "signoff" / "rx.toml"
+
+    rows = specification(config)
+    measured = values(run / "spec" / "values.csv")
+    verdict = report(run / "report.json")
+    core = report(Path(arguments.core) / "report.json")
+    records_path = folder / "records.json"
+    if not records_path.is_file():
+        raise DatasheetError(f"{records_path} is missing; run make model first")
+    records = json.loads(records_path.read_text())
+
+    runs = {corner: model_file(folder, corner).parent for corner in CORNERS}
+    models = {corner: load(model_file(folder, corner)) for corner in CORNERS}
+    figures = {corner: printed(runs[corner] / "command.log") for corner in CORNERS}
+
+    plot_transimpedance(models, runs, doc / "transimpedance.png")
+    plot_noise(models, doc / "input_noise.png")
+    plot_distortion(records, doc / "distortion.png")
+    plot_spectrum(records["tt"], np.load(folder / "spectrum-tt.npy"), doc / "spectrum.png")
+
+    results = []
+    for row in rows:
+        found = measured.get(row["name"])
+        if not found:
+            results.append((description(row), limit_text(row), "not measured", "", "", row.get("unit", ""),
+                            source(row)))
+            continue
+        value, where, margin = judge(row, found)
+        kind = " (stretch)" if row.get("stretch") else ""
+        results.append((description(row) + kind, limit_text(row), number(value), where, number(margin),
+                        row.get("unit", ""), source(row)))
+
+    parameters = [
+        ("loop gain at low frequency, above the bias doublet", "a0", ""),
+        ("drain pole", "drain_pole_mhz", "MHz"),
+        ("output pole", "output_pole_mhz", "MHz"),
+        ("right-half-plane zero", "zero_mhz", "MHz"),
+        ("RF", "rf_ohm", "Ω"),
+        ("CF with the feedback path's parasitics, at 35 MHz", "cf_ff", "fF"),
+        ("gate capacitance, Cgs + Cgd", "gate_pf", "pF"),
+        ("Miller capacitance at low frequency", "miller_pf", "pF"),
+        ("Miller pole", "miller_pole_mhz", "MHz"),
+        ("series switch on-resistance", "ron_ohm", "Ω"),
+        ("element with the switch's capacitance", "element_pf", "pF"),
+        ("switch capacitance on tia_in", "input_pf", "pF"),
+        ("loop gain at 35 MHz", "t35_db", "dB"),
+        ("loop gain at 70 MHz", "t70_db", "dB"),
+        ("buffer and output switch gain", "buffer_gain", ""),
+        ("buffer and output switch output resistance", "rout_ohm", "Ω"),
+        ("their capacitance on the bus", "bus_pf", "pF"),
+        ("amplifier noise at 35 MHz", "en_nv", "nV/√Hz"),
+        ("RF noise at 35 MHz", "irf_pa", "pA/√Hz"),
+        ("series switch noise, 4kT ron", "eswitch_nv", "nV/√Hz"),
+        ("buffer's own noise at the bus", "ebuffer_nv", "nV/√Hz"),
+        ("core HD2, open loop, at 1 Vpp on the bus", "core_hd2_dbc", "dBc"),
+        ("core HD3, open loop", "core_hd3_dbc", "dBc"),
+        ("buffer and output switch HD2", "buffer_hd2_dbc", "dBc"),
+        ("buffer and output switch HD3", "buffer_hd3_dbc", "dBc"),
+    ]
+    comparison = [
+        ("transimpedance at 35 MHz, model", "zt35_db", "dBΩ"),
+        ("transimpedance at 35 MHz, transistors", "zt35_transistors_db", "dBΩ"),
+        ("model minus transistors", "zt35_error_db", "dB"),
+        ("upper −3 dB frequency, model", "f3db_mhz", "MHz"),
+        ("THD at 1 Vpp, long record of the model", "thd_dbc", "dBc"),
+        ("THD at 1 Vpp, channel transient", "thd_transistors_dbc", "dBc"),
+        ("model minus transistors", "thd_error_db", "dB"),
+        ("spur-free dynamic range, long record", "sfdr_db", "dB"),
+        ("input-referred noise, 17.5 to 52.5 MHz", "inoise_na", "nA"),
+        ("output noise at the bus, 17.5 to 52.5 MHz", "vn_uv", "µV"),
+        ("dynamic range, 1 Vpp over the output noise", "dr_db", "dB"),
+    ]
+
+    def corner_rows(names):
+        return [(label, *(number(figures[corner][key], 4) for corner in CORNERS), unit)
+                for label, key, unit in names]
+
+    faults = []
+    for name, check in (("rx", verdict), ("tia_core", core)):
+        for item in check["checks"]["faults"]["items"]:
+            faults.append((item["name"], f"signoff/{name}.toml", item["text"].split(":")[0]
+                           if item["status"] == "pass" else f"not caught ({item['status']})"))
+
+    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+    area = core["figures"].get("tia_core.area_um2")
+    if area is None:
+        raise DatasheetError("the tia_core run has no area figure")
+
+    made = commit()
+    sweep_tt = {row["vpp"]: row for row in records["tt"]["sweep"]}
+    lines = [
+        f".. generated by {GENERATOR} from the runs that it names; edit the generator, not this file",
+        "",
+        "================================",
+        "spurfree-cmut-rx receive channel",
+        "================================",
+        "",
+        DESIGN,
+        "",
+        "Pins",
+        "====",
+        "",
+        table(("Pin", "Direction", "Function"), PINS),
+        "",
+        "Operating conditions",
+        "====================",
+        "",
+        "The channel runs from one supply of 3.135 to 3.465 V over 0 to 85 °C and takes 50 µA into iref. "
+        "Each element is a current source across 44 pF with 1 pF of flip-chip parasitic, and the bus "
+        "carries 3.2 pF ∥ 310 kΩ. The corners of sign-off are "
+        + ", ".join(corner_text(corner) for corner in corners(config))
+        + ". The mismatch rows take 8 samples of fixed seed at each corner.",
+        "",
+        "Results",
+        "=======",
+        "",
+        f"The table is read from ``signoff run signoff/rx.toml`` ({run}/spec/values.csv) of {made}, whose "
+        f"verdict was SIGNOFF {verdict['verdict']}. Every transistor figure simulates the drawn core "
+        "extracted from its layout, with the other blocks as schematics with estimated junction areas and "
+        "wire loads. The model figures come from the model bench of the same run. The worst value and its "
+        "margin are taken over every corner and sample, and a negative margin is a miss.",
+        "",
+        table(("Row", "Limit", "Worst", "Where", "Margin", "Unit", "Source"), results),
+        "",
+        "The drawn core alone is judged by ``signoff run signoff/tia_core.toml`` of the same commit, whose "
+        f"verdict was SIGNOFF {core['verdict']}: zero DRC errors, an LVS match and the phase margin of the "
+        "core's loop with its element, switch and buffer.",
+        "",
+        "Model",
+        "=====",
+        "",
+        "The model solves the closed loop. The amplifier's gain A(s) holds its low-frequency gain, the "
+        "drain pole, an output pole and the right-half-plane zero of the Cgd feed-forward. The feedback "
+        "factor holds RF and CF, the element through the series switch's on-resistance, and the gate "
+        "capacitance, whose Miller part falls past its own pole. The buffer and output switch are a gain "
+        "behind an output resistance into the bus load. Noise is the amplifier's voltage density across the "
+        "node admittance, RF's and the switch's thermal noise and the buffer's own density at the bus. A "
+        "harmonic made in the core is divided by one plus the loop gain at its own frequency, and the "
+        "buffer's own harmonics add at the bus as phasors.",
+        "",
+        "Every parameter is taken in the same run and at the same corner from block simulations: the "
+        "extracted core's open-loop two-port with the bus buffer, output switch and bias in place, the "
+        "switch's two-port, .noise of the core, and a 35 MHz transient of the core with its input driven "
+        "for 1 Vpp at the bus. Nothing is fitted to the whole channel. The tables are read from "
+        "``signoff sim signoff/rx.toml model --corner C`` (make model) of "
+        f"{made}. The long records are {records['tt']['points']} points over {records['tt']['periods']} "
+        f"periods of 35 MHz with the model's noise drawn from seed {records['tt']['seed']} "
+        "(``python3 -m spurfree.records``, make model).",
+        "",
+        table(("Model against transistors", *CORNERS, "Unit"), corner_rows(comparison)),
+        "",
+        table(("Parameter", *CORNERS, "Unit"), corner_rows(parameters)),
+        "",
+        "Curves",
+        "======",
+        "",
+        ".. figure:: transimpedance.png",
+        "",
+        "   Transimpedance from ele0 to the bus at tt, ss and ff: the channel's ac run on the extracted "
+        "core (solid) and the model (dashed). The band is shaded.",
+        "",
+        ".. figure:: input_noise.png",
+        "",
+        "   Input-referred noise current density of the model at tt, ss and ff.",
+        "",
+        ".. figure:: distortion.png",
+        "",
+        "   THD at 35 MHz against the amplitude at the bus from long records of the model, with HD2 and "
+        "HD3 at tt. The model scales each stage's harmonics from those measured at 1 Vpp, as a weak "
+        f"nonlinearity, so it says nothing about clipping. At 1.5 Vpp and tt it gives "
+        f"{number(sweep_tt[1.5]['thd_dbc'])} dBc.",
+        "",
+        ".. figure:: spectrum.png",
+        "",
+        f"   Spectrum of the model's long record at tt and 1 Vpp: THD {number(records['tt']['thd_dbc'])} dBc, "
+        f"spur-free dynamic range {number(records['tt']['sfdr_db'])} dB, dynamic range "
+        f"{number(records['tt']['dr_db'])} dB.",
+        "",
+        "Layout",
+        "======",
+        "",
+        ".. figure:: tia_core_layout.png",
+        "",
+        f"   tia_core as drawn by layout/tia_core.py, {number(area, 5)} µm² (make picture).",
+        "",
+        "tia_core is the only drawn block. The other blocks, and the wiring between blocks, are schematics "
+        "with estimated junction areas and wire loads.",
+        "",
+        "Planted faults",
+        "==============",
+        "",
+        "Each fault is a patch applied to a copy of the project by the faults check of its configuration, "
+        "in the runs named above.",
+        "",
+        table(("Fault", "Configuration", "Caught by"), faults),
+        "",
+        "Not covered",
+        "===========",
+        "",
+        "The channel holds no clocked or synthesised logic, so the logic parts of the check (self-checking "
+        "bench, reset test in Icarus, OpenROAD flow and logic fault) do not apply. The crossings of "
+        "process, supply, temperature and passives outside the three corners run with make crossings, "
+        "outside CI, and the design notes hold their results. The items still open in signoff/pending "
+        "at this commit are:",
+        "",
+    ]
+    for line in pending:
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            lines.append(f"- ``{key}``: {reason.strip()}")
+    lines.append("")
+    (doc / "datasheet.rst").write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m spurfree.datasheet")
+    parser.add_argument("--run", default="build/signoff/rx", help="folder of signoff run signoff/rx.toml")
+    parser.add_argument("--core", default="build/signoff/tia_core", help="folder of the core's run")
+    parser.add_argument("--model", default="build/model", help="folder of make model")
+    parser.add_argument("--doc", default="doc")
+    arguments = parser.parse_args(argv)
+    try:
+        write(arguments)
+    except (DatasheetError, OSError, KeyError, ValueError) as error:
+        print(f"spurfree.datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {Path(arguments.doc) / 'datasheet.rst'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

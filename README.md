@@ -52,9 +52,9 @@ make tia CORNER=ss TEMP=0    # ac, noise and a 35 MHz transient of the whole cha
 make test                    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws tia_core into build/layout/tia_core.gds, `make extract` checks and extracts it through signoff, and `make picture` redraws doc/tia_core_layout.png. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
+`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test` and `make model`, writes doc/datasheet.rst and its plots from those runs. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws tia_core into build/layout/tia_core.gds, `make extract` checks and extracts it through signoff, and `make picture` redraws doc/tia_core_layout.png. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
 
-The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout picture doc/tia_core_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run installs the Python packages into a virtual environment, rebuilds the device tables and sizes, draws the core and runs `make test`.
+The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout picture doc/tia_core_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run installs the Python packages into a virtual environment, rebuilds the device tables and sizes, draws the core and runs `make test`.
 
 The channel holds no clocked or synthesised logic: sel and oe are static pins, decoded by inverters inside input_select and out_switch. The logic parts of the sign-off check (self-checking bench, reset test in Icarus, OpenROAD flow and logic fault) therefore do not apply.
 
@@ -76,12 +76,12 @@ The channel holds no clocked or synthesised logic: sel and oe are static pins, d
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level rx_channel |
-| benches/ | one ngspice deck a row of the specification, the core's loop bench and the crossings configuration; benches/blocks/ holds the block testbenches and their configuration |
-| spurfree/ | raw-file reader, harmonic extraction, noise integration and the noise budget, run as the benches' post scripts |
+| benches/ | one ngspice deck a row of the specification, the core's loop bench and the crossings configuration; benches/blocks/ holds the block testbenches and their configuration, benches/model/ the block decks of the model bench |
+| spurfree/ | raw-file reader, harmonic extraction, noise integration and the noise budget, run as the benches' post scripts; the channel's model, its bench, its long records and the datasheet generator |
 | gmid/ | device sweeps and the sizing script |
 | layout/ | the gdstk script that draws tia_core, and its plot script |
 | signoff/ | the sign-off configurations of the channel (rx) and of the drawn core (tia_core), the locked limits and the pending list |
-| doc/ | design review, design notes, the generated sizing table and the layout picture |
+| doc/ | datasheet and its plots (generated), design review, design notes, the generated sizing table and the layout picture |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 
 The reference for the channel is X. Huang, H.-K. Cha, D. Zhao, B. Guo, M. Je and H. Yu, "Transimpedance Amplifier for Integrated 3D Ultrasound Biomicroscope Applications", International Journal of Electrical, Electronic and Communication Sciences, vol. 6, no. 9, 2012, sections II and III.
