@@ -182,3 +182,20 @@ ff, 3.465 V, 0 °C, passives high       61.82     77.2       0.48       48.6  57
 =====================================  ========  =========  =========  ====  ======  ========
 
 Every row holds at every crossing. ss at 85 °C has the least bandwidth, 63.6 MHz on the extracted core, so it is held in CI by the row f3db_ss_hot. The least THD is at ss, 85 °C with the passives low (−37.9 dBc).
+
+After the bias mirrors moved to the reference diode, ``make crossings`` ran all four benches on the extracted core (benches/crossings.toml includes signoff/rx.toml).
+
+=====================================  ========  =========  =========  ====  ======  ========  =========
+Crossing, extracted core, new bias     zt35      f3db       peaking    A0    PM      THD       noise
+                                       (dBΩ)     (MHz)      (dB)             (°)     (dBc)     (nA)
+=====================================  ========  =========  =========  ====  ======  ========  =========
+ss, 3.135 V, 85 °C                     61.41     65.4       0.30       38.0  63.7    −38.9     125.9
+ff, 3.465 V, 0 °C                      59.02     92.8       0.64       38.8  59.2    −42.5     97.2
+ff, 3.135 V, 85 °C                     59.05     75.9       0.29       31.2  63.3    −40.9     125.4
+sf, 3.135 V, 85 °C                     60.45     71.4       0.37       34.8  62.5    −39.5     124.2
+fs, 3.465 V, 0 °C                      60.38     84.9       0.61       43.4  59.7    −45.6     98.0
+ss, 3.135 V, 85 °C, passives low       58.89     75.0       0.22       30.2  64.1    −38.3     126.7
+ff, 3.465 V, 0 °C, passives high       61.58     79.5       0.62       48.6  59.9    −41.7     96.6
+=====================================  ========  =========  =========  ====  ======  ========  =========
+
+Every row holds again. The function bench gave both selections within 0.05 dB of the zt35 above and at most 28.5 nA into the bus with oe low (sf at 85 °C). The least bandwidth is still at ss and 85 °C, 65.4 MHz, and the least THD at ss, 85 °C with the passives low (−38.3 dBc).

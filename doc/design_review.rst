@@ -18,55 +18,55 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - THD budgeted at the worst corner with the loop gain at 2f. The first cut (MCS 700/1 µm) gave −34.7 dBc at tt, dominated by the drain modulation of MCS; MCS at L = 2 µm fixed it (design notes, THD).
      - thd and thd_mismatch rows at every corner
-     - met: −42.6, −38.5, −38.3 dBc on the extracted core
+     - met: −44.1, −38.9, −38.9 dBc on the extracted core; the model applies the loop gain at 2f and 3f
    * - R2
      - An RC filter on the MLD gate turns the load into a resistor in the band, A0 falls from 40 to 25 and f3db at ss to 33 to 59 MHz.
      - high
      - MLD is cascoded by MLC, the filter capacitor is 10 pF, and the cascode gate is decoupled too.
      - f3db row at ss; ac bench prints A0 and phase margin
-     - met: 75.1 MHz at ss, A0 46, extracted core
+     - met: 77.2 MHz at ss, A0 46, extracted core
    * - R3
      - The drain pole sits at 65 to 90 MHz and A0 has no ceiling, so peaking at ff reaches 1.6 to 3.3 dB for A0 of 60 to 100.
      - medium
      - A0 is bounded by RD (about 3.1 kΩ) to 32 to 46, and CF with the Cgd of MCS damps the loop to 63 degrees of phase margin.
      - peaking row at every corner; crossing at ff and 0 °C
-     - met: peaking ≤ 0.37 dB at the corners and ≤ 0.48 dB at the crossings, extracted core
+     - met: peaking ≤ 0.54 dB at the corners and ≤ 0.64 dB at the crossings, extracted core
    * - R4
      - RF of 1.15 to 1.25 kΩ puts zt35 at 61.1 to 61.8 dBΩ at tt and 62.3 dBΩ at ss.
      - medium
      - RF is 1.09 kΩ, one straight res_high_po body, chosen from the closed-loop ac run.
      - zt35 row at every corner; crossings with res low at ss and res high at ff
-     - met: 60.61 dBΩ at tt, 61.59 at ss, 59.04 to 61.82 at the crossings, extracted core
+     - met: 60.41 dBΩ at tt, 61.39 at ss, 58.89 to 61.58 at the crossings, extracted core
    * - R5
      - A bent RF extracts 2 to 3 dB high, because LVS does not compare resistor bodies.
      - high
      - RF is one straight body with a dummy on each side in the layout.
      - zt35 on the extracted core
-     - met: zt35 59.35 to 61.59 dBΩ on the extracted core
+     - met: zt35 59.18 to 61.39 dBΩ on the extracted core
    * - R6
      - A circuit fault in RF can never be caught once tia_core is drawn.
      - high
      - The RF width slip becomes the layout fault; the circuit faults go into blocks that stay schematic (one-finger series switch, one-finger MBS).
      - faults check
-     - partly: the one-finger MBS is caught by thd and the RF width slip by LVS of the drawn core; the series-switch fault is not built yet (fault_series_switch)
+     - met: the one-finger MBS is caught by thd, the one-finger series switch by f3db and by the model's own f3db row, and the RF width slip by LVS of the drawn core
    * - R7
      - The kit gives a fully-on nfet_g5v0d10v5 too little, or negative, thermal noise, so inoise reads low or nan.
      - medium
      - The noise bench prints every device's share and fails on nan. Where the kit gives the selected switch less than 4kT/ron, its share is replaced by 4kT/ron taken to the bus through a current injected across it; other negative shares count as zero.
      - one-switch run at each corner (design notes); noise row at every corner
-     - met: 104, 97, 122 nA, switch corrected at every corner
+     - met: 106, 99, 124 nA, switch corrected at every corner
    * - R8
      - MBF near weak inversion puts 3 to 5 pF on tia_out and buf, while a long channel drives MBS into triode at the top of the swing at ss.
      - medium
      - MBF is 2 mm at the minimum length of 0.5 µm; its capacitances are in the loop and buffer simulations.
      - thd row at ss; crossing runs
-     - met: −38.5 dBc at ss; every crossing holds
+     - met: −38.9 dBc at ss; every crossing holds
    * - R9
      - A model built on the single-pole loop formula misses model_zt35 by 0.5 to 0.8 dB.
      - medium
      - The model solves the closed loop with A(s) holding the drain pole and Cgd and β(s) holding ron, the element, the input capacitance and CF.
      - model_zt35 row at every corner
-     - not built yet (model)
+     - met: the model reads 0.15 dB below the transistors at tt, ss and ff
    * - I1
      - No bench runs with oe low, so an output switch whose PMOS gate is tied to vss passes every row, and on the chip it connects a disabled buffer to a bus driven by another channel.
      - high
@@ -76,9 +76,9 @@ The plan of the channel was reviewed before design work by reading the requireme
    * - L1
      - THD has 1.0 dB of margin at ff with mismatch (−37.0 dBc, sample 2), and the drawn core adds capacitance on the MCS drain and tia_out that lowers the loop gain further.
      - high
-     - Eighteen attempts are recorded (design notes, THD margin for drawing). MBS on its own filtered bias and the follower at 2.5 mA over 600 µm brought the worst on the schematic to −38.6 dBc nominal and −37.7 dBc with mismatch, and on the extracted core to −38.3 and −37.3 dBc. The −39 dBc target is not reached. An NMOS cascode on MCS made HD2 worse, because the drain modulation it removes was cancelling part of the square-law HD2 of MCS.
+     - Nineteen attempts are recorded (design notes, THD margin for drawing). MBS on its own filtered bias and the follower at 2.5 mA over 600 µm brought the worst on the schematic to −38.6 dBc nominal and −37.7 dBc with mismatch. On the extracted core, with the bias mirrors moved off the follower sink's gate, it is −38.9 and −37.6 dBc. The −39 dBc target is not reached. An NMOS cascode on MCS made HD2 worse, because the drain modulation it removes was cancelling part of the square-law HD2 of MCS.
      - thd and thd_mismatch rows at every corner on the extracted core; crossings
-     - open: thd rows met, −38.3 dBc nominal and −37.3 dBc with mismatch on the extracted core (thd_margin)
+     - open: thd rows met, −38.9 dBc nominal and −37.6 dBc with mismatch on the extracted core (thd_margin)
    * - L2
      - The gate of MBS takes vbp unfiltered, so the bias generators add about 25 nA in quadrature at the bus.
      - low
@@ -90,7 +90,7 @@ The plan of the channel was reviewed before design work by reading the requireme
      - medium
      - The locked mismatch rows run at tt, ss and ff.
      - zt35_mismatch and thd_mismatch rows
-     - met: zt35 59.16 to 61.66 dBΩ, THD −37.3 dBc at worst
+     - met: zt35 59.00 to 61.45 dBΩ, THD −37.6 dBc at worst
    * - L4
      - The block testbenches had a runner of their own that typed the corners a second time.
      - low
@@ -100,9 +100,9 @@ The plan of the channel was reviewed before design work by reading the requireme
    * - L5
      - spurfree.worst is called by no product code.
      - low
-     - The datasheet and the model are to take their worst-corner figures through it.
+     - The datasheet takes its worst values through worst() and extremes().
      - its tests, through the code that calls it
-     - open (model, datasheet)
+     - met
    * - L6
      - Start-up is not stated.
      - low
@@ -130,12 +130,12 @@ The plan of the channel was reviewed before design work by reading the requireme
    * - L10
      - Harmonic coefficients from DC transfer curves read the core's HD2 about 5 dB low and miss the switch's HD2 into the bus capacitance.
      - medium
-     - The model is to take its coefficients from short 35 MHz transients of each stage with its in-circuit source and load, and print its THD error.
+     - The model takes its coefficients from a 35 MHz transient of the extracted core with the bus buffer, output switch and bus in place, and separates the buffer's own harmonics from the core's. The model bench prints its THD error against a channel transient of the same run.
      - model bench at tt, ss and ff
-     - open (model)
+     - met: +0.5, +1.7 and −1.6 dB at tt, ss and ff (stretch row thd_model_error, ±3 dB)
    * - L11
      - The dynamic range of the stretch row had two readings, 9 dB apart.
      - low
      - dr_db is 20 · log10(0.354 V / v_n,rms), the rms of a 1 Vpp sine over the rms output noise from 17.5 to 52.5 MHz.
      - unit test (114 µV rms gives 69.8 dB); model bench
-     - open (model)
+     - met: 70.2, 70.0 and 70.2 dB at tt, ss and ff (model bench)

@@ -111,6 +111,16 @@ def judge(row, found):
     return value, where, margin
 
 
+def caught_by(item):
+    """What a faults check item says caught it, without the figure ('spec:f3db', 'lvs')."""
+    if item["status"] != "pass":
+        return f"not caught ({item['status']})"
+    match = re.match(r"caught by (\S+?):?(\s|$)", item["text"])
+    if not match:
+        raise DatasheetError(f"cannot read what caught fault {item['name']}: {item['text']}")
+    return match[1]
+
+
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
@@ -297,7 +307,7 @@ def write(arguments):
                         row.get("unit", ""), source(row)))
 
     parameters = [
-        ("loop gain at low frequency, above the bias doublet", "a0", ""),
+        ("open-loop gain, fitted from 10 MHz up", "a0", ""),
         ("drain pole", "drain_pole_mhz", "MHz"),
         ("output pole", "output_pole_mhz", "MHz"),
         ("right-half-plane zero", "zero_mhz", "MHz"),
@@ -344,8 +354,7 @@ def write(arguments):
     faults = []
     for name, check in (("rx", verdict), ("tia_core", core)):
         for item in check["checks"]["faults"]["items"]:
-            faults.append((item["name"], f"signoff/{name}.toml", item["text"].split(":")[0]
-                           if item["status"] == "pass" else f"not caught ({item['status']})"))
+            faults.append((item["name"], f"signoff/{name}.toml", caught_by(item)))
 
     pending = (ROOT / "signoff" / "pending").read_text().splitlines()
     area = core["figures"].get("tia_core.area_um2")

@@ -51,3 +51,13 @@ def test_simple_table():
         "iref  bias",
         "====  ==========",
     ]
+
+
+def test_what_caught_a_fault():
+    item = {"name": "series_switch_bandwidth", "status": "pass",
+            "text": "caught by spec:f3db: 7.548935 MHz (at least 60) at ss; 3 values from 7.5489 to 8.7014"}
+    assert datasheet.caught_by(item) == "spec:f3db"
+    assert datasheet.caught_by({"name": "rf", "status": "pass", "text": "caught by lvs"}) == "lvs"
+    assert datasheet.caught_by({"name": "x", "status": "fail", "text": "passed"}) == "not caught (fail)"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.caught_by({"name": "x", "status": "pass", "text": "something else"})
