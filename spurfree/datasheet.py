@@ -12,6 +12,7 @@ import numpy as np
 
 from . import model as equations
 from .modelbench import load
+from .noise import BAND_HZ
 from .rawfile import read_raw
 from .records import model_file
 from .worst import extremes, worst
@@ -159,10 +160,22 @@ def number(value, digits=3):
 
 # plots
 
-def plot_transimpedance(models, runs, path):
+def canvas():
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    return plt.subplots(figsize=(6.4, 3.6), dpi=100)
+
+
+def save(figure, path):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+def plot_transimpedance(models, runs, path):
+    figure, axes = canvas()
     frequency = np.logspace(6, 9, 400)
     for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
         plot = read_raw(runs[corner] / "ac.raw")[0]
@@ -172,39 +185,31 @@ def plot_transimpedance(models, runs, path):
                       label=f"{corner}, extracted core")
         axes.semilogx(frequency, equations.transimpedance_db(models[corner], frequency), "--",
                       color=color, label=f"{corner}, model")
-    axes.axvspan(17.5e6, 52.5e6, color="0.9", zorder=0)
+    axes.axvspan(*BAND_HZ, color="0.9", zorder=0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (dBΩ)")
     axes.set_ylim(30, 66)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=3, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": None})
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_noise(models, path):
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axes = canvas()
     frequency = np.logspace(6, np.log10(2e8), 300)
     for corner in CORNERS:
         density = equations.input_noise_density(models[corner], frequency)
         axes.loglog(frequency, density * 1e12, label=f"{corner}, model")
-    axes.axvspan(17.5e6, 52.5e6, color="0.9", zorder=0)
+    axes.axvspan(*BAND_HZ, color="0.9", zorder=0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (pA/√Hz)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": None})
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_distortion(records, path):
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axes = canvas()
     for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
         sweep = records[corner]["sweep"]
         amplitude = [row["vpp"] for row in sweep]
@@ -217,29 +222,23 @@ def plot_distortion(records, path):
     axes.set_ylabel("distortion (dBc)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": None})
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_spectrum(record, waveform, path):
-    import matplotlib.pyplot as plt
-
     points = waveform.size
     rate = points * equations.F0_HZ / record["periods"]
     amplitude = np.abs(np.fft.rfft(waveform)) * 2 / points
     frequency = np.arange(amplitude.size) * rate / points
     level = 20 * np.log10(amplitude[1:] / amplitude[record["periods"]])
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axes = canvas()
     axes.plot(frequency[1:] / 1e6, level, linewidth=0.4)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level (dBc)")
     axes.set_ylim(-130, 5)
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": None})
-    plt.close(figure)
+    save(figure, path)
 
 
 # the document

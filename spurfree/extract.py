@@ -4,10 +4,8 @@ import re
 import numpy as np
 
 from .budget import BOLTZMANN, contributions
-from .harmonics import phasors, relative
-from .model import Buffer, Distortion, Loop, Noise, bus_load_impedance, laplace
-
-F0_HZ = 35e6
+from .harmonics import carried, phasors, relative
+from .model import F0_HZ, Buffer, Distortion, Loop, Noise, bus_load_impedance, laplace
 
 # the amplifier is fitted above the bias lines' doublet near 0.5 mhz and below 1 ghz
 GAIN_BAND_HZ = (10e6, 1e9)
@@ -240,9 +238,8 @@ def distortion_parameters(two_port, transient, f0=F0_HZ, periods=14, order=5):
     at_bus = relative(bus_lines)
 
     fundamental = at(two_port.frequency, two_port.bus_gain, f0)
-    rotation = fundamental / abs(fundamental)
     buffer = {}
     for n in core:
-        carried = core[n] * at(two_port.frequency, two_port.bus_gain, n * f0) / abs(fundamental)
-        buffer[n] = at_bus[n] - carried / rotation**n
+        harmonic = at(two_port.frequency, two_port.bus_gain, n * f0)
+        buffer[n] = at_bus[n] - carried(core[n], n, fundamental, harmonic)
     return Distortion(amplitude_v=abs(bus_lines[1]), core=core, buffer=buffer)

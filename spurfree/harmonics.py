@@ -90,6 +90,13 @@ def relative(lines):
     return {n: line / abs(lines[1]) / rotation**n for n, line in lines.items() if n > 1}
 
 
+def carried(ratio, order, at_fundamental, at_harmonic):
+    """A relative harmonic after a linear stage whose transfer is at_fundamental at f0 and
+    at_harmonic at order times f0, again in the frame of the fundamental there."""
+    rotation = at_fundamental / abs(at_fundamental)
+    return ratio * at_harmonic / abs(at_fundamental) / rotation**order
+
+
 def thd_of(ratios):
     with np.errstate(divide="ignore"):
         return float(10.0 * np.log10(sum(abs(ratio) ** 2 for ratio in ratios.values())))

@@ -3,10 +3,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .harmonics import harmonics, thd_of
+from .harmonics import carried, harmonics, thd_of
 from .noise import BAND_HZ, band_rms
 
-BOLTZMANN = 1.380649e-23
 F0_HZ = 35e6
 
 # rms of a 1 vpp sine
@@ -204,12 +203,11 @@ def bus_harmonics(model, amplitude_v, f0=F0_HZ):
     loop, buffer, distortion = model.loop, model.buffer, model.distortion
     scale = amplitude_v / distortion.amplitude_v
     fundamental = buffer_gain(buffer, laplace(f0))
-    rotation = fundamental / abs(fundamental)
     result = {}
     for order in sorted(distortion.core):
         s = laplace(order * f0)
         inside = distortion.core[order] * scale ** (order - 1) / (1 + loop_gain(loop, s))
-        passed = inside * buffer_gain(buffer, s) / abs(fundamental) / rotation**order
+        passed = carried(inside, order, fundamental, buffer_gain(buffer, s))
         result[order] = passed + distortion.buffer[order] * scale ** (order - 1)
     return result
 
@@ -251,6 +249,16 @@ def long_record(model, amplitude_v, points=2**16, periods=2291, seed=1, f0=F0_HZ
 
 def record_thd(record, order=5):
     return harmonics(record.time, record.values, record.f0, record.periods, order)
+
+
+def record_figures(record):
+    spectrum = record_thd(record)
+    return {
+        "thd_dbc": spectrum.thd_dbc,
+        "hd2_dbc": spectrum.hd_dbc(2),
+        "hd3_dbc": spectrum.hd_dbc(3),
+        "sfdr_db": spur_free_range_db(record),
+    }
 
 
 def spur_free_range_db(record):

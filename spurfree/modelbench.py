@@ -17,7 +17,7 @@ from .rawfile import RawFileError, read_raw
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 CHANNEL = ROOT / "circuits" / "rx_channel.spice"
-F0_HZ = 35e6
+F0_HZ = equations.F0_HZ
 THD_PERIODS = 14
 
 # a run that would hang is cut off and fails, as any other failed run
@@ -149,8 +149,7 @@ def figures(result, zt35_transistors, thd_transistors, seed):
     loop, buffer, noise, distortion = result.loop, result.buffer, result.noise, result.distortion
     s35 = equations.laplace(F0_HZ)
     zt35 = float(equations.transimpedance_db(result, F0_HZ))
-    record = equations.long_record(result, 0.5, seed=seed)
-    spectrum = equations.record_thd(record)
+    spectrum = equations.record_figures(equations.long_record(result, 0.5, seed=seed))
     noise_rms = equations.output_noise_rms(result)
     return {
         # the comparison with the transistors
@@ -158,12 +157,9 @@ def figures(result, zt35_transistors, thd_transistors, seed):
         "zt35_transistors_db": zt35_transistors,
         "zt35_error_db": zt35 - zt35_transistors,
         "f3db_mhz": equations.bandwidth_hz(result) / 1e6,
-        "thd_dbc": spectrum.thd_dbc,
-        "hd2_dbc": spectrum.hd_dbc(2),
-        "hd3_dbc": spectrum.hd_dbc(3),
-        "sfdr_db": equations.spur_free_range_db(record),
+        **spectrum,
         "thd_transistors_dbc": thd_transistors.thd_dbc,
-        "thd_error_db": spectrum.thd_dbc - thd_transistors.thd_dbc,
+        "thd_error_db": spectrum["thd_dbc"] - thd_transistors.thd_dbc,
         "inoise_na": equations.input_noise_na(result),
         "vn_uv": noise_rms * 1e6,
         "dr_db": equations.dynamic_range_db(noise_rms),

@@ -18,35 +18,25 @@ def model_file(folder, corner):
 
 
 def amplitude_sweep(result, seed=SEED):
-    rows = []
-    for vpp in AMPLITUDES_VPP:
-        record = equations.long_record(result, vpp / 2, seed=seed)
-        spectrum = equations.record_thd(record)
-        rows.append(
-            {
-                "vpp": vpp,
-                "thd_dbc": spectrum.thd_dbc,
-                "hd2_dbc": spectrum.hd_dbc(2),
-                "hd3_dbc": spectrum.hd_dbc(3),
-                "sfdr_db": equations.spur_free_range_db(record),
-            }
-        )
-    return rows
+    return [
+        {"vpp": vpp, **equations.record_figures(equations.long_record(result, vpp / 2, seed=seed))}
+        for vpp in AMPLITUDES_VPP
+    ]
 
 
 def corner_records(folder, corner, seed=SEED):
     result = load(model_file(folder, corner))
     record = equations.long_record(result, 0.5, seed=seed)
     np.save(Path(folder) / f"spectrum-{corner}.npy", record.values)
-    spectrum = equations.record_thd(record)
+    spectrum = equations.record_figures(record)
     noise = equations.output_noise_rms(result)
     return {
         "sweep": amplitude_sweep(result, seed),
         "points": int(record.values.size),
         "periods": record.periods,
         "seed": seed,
-        "thd_dbc": spectrum.thd_dbc,
-        "sfdr_db": equations.spur_free_range_db(record),
+        "thd_dbc": spectrum["thd_dbc"],
+        "sfdr_db": spectrum["sfdr_db"],
         "noise_uv": noise * 1e6,
         "dr_db": equations.dynamic_range_db(noise),
     }
