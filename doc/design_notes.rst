@@ -44,6 +44,10 @@ ngspice writes no raw file and still exits 0 when ``write`` names a plot that do
 
 After the follower change the ac bench printed phase margins of 415 to 422 degrees. The continuous phase of the loop gain had passed once round before the crossover, and the margin is taken from it directly. Fix: the ac and core benches subtract 360 degrees from a margin above 180.
 
+The first core deck of the model bench wrote the integrated noise in place of the densities. ngspice numbers its plots by a counter that earlier ac runs had moved on, so ``setplot noise1`` named no plot and the write took the current one, the integrated noise. Fix: the deck selects ``setplot previous`` right after each .noise, which is the density plot, and the bench reads every raw file as one plot of the expected vectors.
+
+The first datasheet listed every fault as caught by "spec", because it cut the faults check's text at its first colon, which also separates a check from its row (``spec:f3db``). Fix: the generator reads the check and row up to the colon that ends them, and a unit test holds both forms.
+
 Thermal noise of a fully-on switch
 ----------------------------------
 
