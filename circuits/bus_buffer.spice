@@ -9,8 +9,9 @@ XMBF vss in out out sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=0.5 nf=200 ad=290 as=2
 XMBS out vbbf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2400 l=1 nf=240 ad=348 as=350.9 pd=2469.6 ps=2490.18
 
 * gate filter
-* corner about 0.3 mhz, so bias noise stays off the bus
-XRB vbb vbbf vss sky130_fd_pr__res_high_po_0p69 l=100
-XCB vdd vbbf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=450 l=4 nf=9 ad=65 as=65 pd=450 ps=450
+* about 24 pf holds vbbf against the 0.6 pf cgd of mbs, which otherwise moves the
+* source current with the bus and sets the buffer's hd2; corner about 0.3 mhz
+XRB vbb vbbf vss sky130_fd_pr__res_high_po_0p69 l=25
+XCB vdd vbbf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=4 nf=40 ad=290 as=290 pd=2000 ps=2000
 
 .ends bus_buffer
