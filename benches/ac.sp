@@ -46,39 +46,10 @@ let f3db_mhz = f3db_hz/1e6
 let peaking_db = zmax_db - zt1_db
 print f3db_mhz peaking_db
 
-* loop gain from the two-port admittance of tia_in and tia_out
-* the non-reciprocal part of y is taken as the amplifier, the rest as its feedback network
+* loop gain of the core in the channel
 alter iele0 acmag=0
-alter iprobe_in acmag=1
-ac dec 100 1e3 2e9
-let z11 = v(xdut.tia_in)
-let z21 = v(xdut.tia_out)
-alter iprobe_in acmag=0
-alter iprobe_out acmag=1
-ac dec 100 1e3 2e9
-let z12 = v(xdut.tia_in)
-let z22 = v(xdut.tia_out)
-let det = ac2.z11*z22 - z12*ac2.z21
-let y11 = z22/det
-let y22 = ac2.z11/det
-let y12 = -z12/det
-let y21 = -ac2.z21/det
-let loop = -(y21 - y12)*y12/(y11*y22 - y12*y12)
-let loop_db = db(loop)
-let loop_deg = 180*cph(loop)/pi
-meas ac a0_db find loop_db at=1e3
-meas ac a0_deg find loop_deg at=1e3
-meas ac t35_db find loop_db at=35e6
-meas ac fc_hz when loop_db=0 fall=last
-meas ac fc_deg find loop_deg at=fc_hz
-let a0 = 10^(a0_db/20)
-let fc_mhz = fc_hz/1e6
-let pm_deg = 180 + fc_deg - a0_deg
-
-* the continuous phase may have gone once round
-if pm_deg > 180
-  let pm_deg = pm_deg - 360
-end
-print a0 t35_db fc_mhz pm_deg
+set loop_in = xdut.tia_in
+set loop_out = xdut.tia_out
+.include benches/loop_gain.inc
 .endc
 .end
