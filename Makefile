@@ -7,7 +7,7 @@ ifneq ($(TEMP),)
 AT := --at temp=$(TEMP)
 endif
 
-.PHONY: gmid tia blocks crossings layout extract picture model datasheet test clean
+.PHONY: gmid tia blocks crossings mismatch layout extract picture model datasheet test clean
 
 gmid:
 	$(PYTHON) gmid/sweep.py
@@ -40,6 +40,20 @@ crossings:
 	  done; \
 	done
 
+MISMATCH_SAMPLES := 40
+
+# the thd and ac benches over a longer fixed-seed mismatch run at ss and ff, outside ci
+mismatch:
+	@for corner in ss ff; do \
+	  for bench in thd ac; do \
+	    rm -rf build/mismatch/$$bench-$$corner; \
+	    signoff sim signoff/rx.toml $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	      --out build/mismatch/$$bench-$$corner > build/mismatch-$$bench-$$corner.log 2>&1 \
+	      || { cat build/mismatch-$$bench-$$corner.log; exit 1; }; \
+	  done; \
+	done
+	$(PYTHON) -m spurfree.mismatch build/mismatch
+
 layout:
 	$(PYTHON) layout/tia_core.py
 
@@ -59,9 +73,9 @@ model:
 	for corner in $(CORNERS); do cat build/model-$$corner.log; done; exit $$status
 	$(PYTHON) -m spurfree.records build/model
 
-# doc/datasheet.rst and its plots, from make test's signoff run and make model
+# doc/datasheet.rst and its plots, from make test's signoff run, make model and make mismatch
 datasheet:
-	$(PYTHON) -m spurfree.datasheet --run build/signoff/rx --model build/model --doc doc
+	$(PYTHON) -m spurfree.datasheet --run build/signoff/rx --model build/model --mismatch build/mismatch --doc doc
 
 test:
 	$(PYTHON) -m pytest -q tests

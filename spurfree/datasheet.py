@@ -283,6 +283,10 @@ def write(arguments):
     if not records_path.is_file():
         raise DatasheetError(f"{records_path} is missing; run make model first")
     records = json.loads(records_path.read_text())
+    spread_path = Path(arguments.mismatch) / "summary.json"
+    if not spread_path.is_file():
+        raise DatasheetError(f"{spread_path} is missing; run make mismatch first")
+    spread = json.loads(spread_path.read_text())
 
     runs = {corner: model_file(folder, corner).parent for corner in CORNERS}
     models = {corner: load(model_file(folder, corner)) for corner in CORNERS}
@@ -350,6 +354,15 @@ def write(arguments):
         return [(label, *(number(figures[corner][key], 4) for corner in CORNERS), unit)
                 for label, key, unit in names]
 
+    spread_rows = []
+    for figure, label in (("thd_dbc", "THD at 35 MHz, 1 Vpp"), ("zt35_db", "transimpedance at 35 MHz")):
+        for corner, result in spread[figure].items():
+            worst_text = (f"{number(result['worst'])} (sample {result['worst_sample']})"
+                          if "worst" in result else "")
+            spread_rows.append((label, corner, str(result["samples"]), number(result["mean"]),
+                                number(result["sigma"], 2), f"{number(result['least'])} to "
+                                f"{number(result['greatest'])}", worst_text))
+
     faults = []
     for name, check in (("rx", verdict), ("tia_core", core)):
         for item in check["checks"]["faults"]["items"]:
@@ -395,6 +408,13 @@ def write(arguments):
         "margin are taken over every corner and sample, and a negative margin is a miss.",
         "",
         table(("Row", "Limit", "Worst", "Where", "Margin", "Unit", "Source"), results),
+        "",
+        "A longer mismatch run (make mismatch) takes the thd and ac benches through "
+        f"{spread['thd_dbc']['ss']['samples']} fixed-seed samples at ss and at ff "
+        f"(``signoff sim signoff/rx.toml BENCH --corner C --samples N``, {arguments.mismatch}) of {made}, "
+        "on the extracted core. CI keeps the locked 8 samples.",
+        "",
+        table(("Figure", "Corner", "Samples", "Mean", "σ", "Range", "Worst"), spread_rows),
         "",
         "The drawn core alone is judged by ``signoff run signoff/tia_core.toml`` of the same commit, whose "
         f"verdict was SIGNOFF {core['verdict']}: zero DRC errors, an LVS match and the phase margin of the "
@@ -491,6 +511,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/rx", help="folder of signoff run signoff/rx.toml")
     parser.add_argument("--core", default="build/signoff/tia_core", help="folder of the core's run")
     parser.add_argument("--model", default="build/model", help="folder of make model")
+    parser.add_argument("--mismatch", default="build/mismatch", help="folder of make mismatch")
     parser.add_argument("--doc", default="doc")
     arguments = parser.parse_args(argv)
     try:
