@@ -13,4 +13,8 @@ cw_buf buf vss 120f
 cw_bias vbp vss 40f
 cw_bias_bus vbb vss 40f
 
+* the follower's isolated p-well junction, beyond the 120 af/um2 overlap that extraction
+* gives: the kit's junction data put about 0.38 pf on 1500 um2 at 2 v of reverse bias
+cj_follower_well tia_out vdd 0.2p
+
 .ends

@@ -22,15 +22,16 @@ XRD vdd d vss sky130_fd_pr__res_high_po_0p69 l=5.5
 XRFL vbp vbpf vss sky130_fd_pr__res_high_po_0p69 l=100
 XCFL vdd vbpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=4 nf=18 ad=130 as=130 pd=900 ps=900
 
-* native follower
-* six copies of the 100 um bin at 2.5 ma: the low density keeps the mcs drain
-* low enough for the load at ss, and the current keeps the follower linear at ff
-XMSF1 vdd d out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF2 vdd d out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF3 vdd d out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF4 vdd d out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF5 vdd d out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF6 vdd d out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=4 ad=29 as=29 pd=100 ps=100
+* native follower, in an isolated p-well on its source
+* no body effect, so its gain is 0.9 and the mcs drain swings 1.15 vpp, not 1.3
+* l 1.8 um gives back part of the vgs that the body no longer adds, which balances
+* the top of the drain swing at ss against its bottom at ff
+XMSF1 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF2 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF3 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF4 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF5 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF6 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
 * 2.5 ma, 50 times the bias diode
 XMSK out vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=40 ad=290 as=290 pd=1000 ps=1000
 

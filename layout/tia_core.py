@@ -9,7 +9,7 @@ MLD = (25, 1, 64)      # mld1 and mld2 in one array
 MLC = (25, 0.5, 32)
 XCC = (50, 4, 9)
 XCFL = (50, 4, 18)
-MSF = (25, 0.9, 24)    # the six copies in one array
+MSF = (25, 1.8, 24)    # the six copies in one array
 MSK = (25, 1, 40)
 
 # res_high_po width and length, mim width and length
@@ -26,7 +26,7 @@ LAYERS = {
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "hvi": (75, 20), "lvtn": (125, 44),
+    "hvi": (75, 20), "lvtn": (125, 44), "dnwell": (64, 18),
 }
 LABEL = 5
 
@@ -47,6 +47,12 @@ SPINE = 0.8
 SIDE = 0.6
 PLATE_GAP = 0.5   # drain plate to source plate
 WELL = 0.33       # nwell and hvi beyond diff and tap
+
+# the isolated p-well of a native array, measured out from its diff and tap
+ISO_GAP = 0.5          # to the nwell ring's inner edge, at least 0.43
+ISO_DNWELL = 1.55      # to the deep nwell's edge, 1.03 or more past the ring's inner edge
+RING = 2.0             # to the ring's outer edge, 0.4 or more past the deep nwell's
+RING_TAP = (1.0, 1.5)  # the n+ tap ring, in the middle of the nwell ring
 
 # every diffusion must lie within 15 um of a tap contact, so wider fingers
 # are split into rows of at most this width with a tap row between
@@ -74,6 +80,19 @@ def box(cell, layer, x0, y0, x1, y1):
     number, datatype = LAYERS[layer]
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
     return (x0, y0, x1, y1)
+
+
+def grown(rect, by):
+    x0, y0, x1, y1 = rect
+    return (snap(x0 - by), snap(y0 - by), snap(x1 + by), snap(y1 + by))
+
+
+def frame(cell, layer, rect, width):
+    # a ring of the given width inside rect: bottom, top, left, right
+    x0, y0, x1, y1 = rect
+    return [box(cell, layer, x0, y0, x1, y0 + width), box(cell, layer, x0, y1 - width, x1, y1),
+            box(cell, layer, x0, y0 + width, x0 + width, y1 - width),
+            box(cell, layer, x1 - width, y0 + width, x1, y1 - width)]
 
 
 def cuts(cell, layer, x0, y0, x1, y1):
@@ -191,6 +210,28 @@ def finger_array(name, kind, finger_width, length, fingers, drain_plate=None):
     well = box(cell, "hvi", xd0 - WELL, -WELL, xd1 + WELL, rows * step + TAP + WELL)
     if not nmos:
         pins["well"] = [box(cell, "nwell", *well)]
+
+    # a native array sits in a p-well of its own: deep nwell under it, an nwell
+    # ring over the deep nwell's edge with an n+ tap ring, the top side on met1
+    if kind == "native":
+        active = (xd0, 0, xd1, rows * step + TAP)
+        box(cell, "dnwell", *grown(active, ISO_DNWELL))
+        outer = grown(active, RING)
+        frame(cell, "nwell", outer, RING - ISO_GAP)
+        box(cell, "hvi", *outer)
+        inner, edge = RING_TAP
+        ring = grown(active, edge)
+        frame(cell, "tap", ring, edge - inner)
+        frame(cell, "nsdm", grown(ring, 0.125), edge - inner + 0.25)
+        sides = frame(cell, "li", ring, edge - inner)
+        for x0, y0, x1, y1 in sides[:2]:
+            cuts(cell, "licon", x0 + 0.12, y0, x1 - 0.12, y1)
+        for x0, y0, x1, y1 in sides[2:]:
+            cuts(cell, "licon", x0, y0 + 0.1, x1, y1 - 0.1)
+        x0, y0, x1, y1 = sides[1]
+        cuts(cell, "mcon", x0 + 0.12, y0, x1 - 0.12, y1)
+        pins["ring"] = [box(cell, "met1", *sides[1])]
+        pins["well"] = [outer]
     return to_origin(cell, pins)
 
 
@@ -312,10 +353,11 @@ def draw():
     # cascode and follower above, drain net d between them
     y2 = mcs["box"][3] + ROW_GAP
     mlc = place(top, finger_array("mlc", "pfet", *MLC, D_PLATE), 0, y2, flip=True)
+    # the follower's ring reaches past its spines and tap rows; its fingers keep their row
     msf_cell = finger_array("msf", "native", *MSF)
     msf_width = msf_cell[0].bounding_box()[1][0]
-    msf = place(top, msf_cell, snap(out_x1 - msf_width), y2)
-    rd_x = snap((mlc["box"][2] + msf["box"][0]) / 2 - 3)
+    msf = place(top, msf_cell, snap(out_x1 + RING - SIDE - SPINE - msf_width), y2 + WELL - RING)
+    rd_x = snap((mlc["box"][2] + msf["box"][0]) / 2 - 1.45)
     rd = tied_resistor(top, "rd", RD, rd_x, y2 + 2)
 
     # load and the mos capacitors
@@ -342,7 +384,7 @@ def draw():
     rfl = tied_resistor(top, "rfl", RFL, -14, y2 + 2)
 
     # sources to bodies, and the mos capacitors' drains to their sources
-    for device in (mcs, msk, mld, xcfl, xcc):
+    for device in (mcs, msk, msf, mld, xcfl, xcc):
         stack(top, "met1", "met2", *device["s"][-1])
     for device in (xcfl, xcc):
         x0 = device["box"][0]
@@ -363,11 +405,13 @@ def draw():
     mlc_source = mlc["s"][0]
     box(top, "met2", 2, mlc_source[1] + 2, mlc_source[2] - 2.4, mld["d"][0][3] - 2)
 
-    # vdd: load and capacitor sources, cascode well, follower drain, rd
+    # vdd: load and capacitor sources, cascode well, follower drain and ring, rd
     mld_source = mld["s"][0]
     msf_drain = msf["d"][0]
     sheet = box(top, "met2", 2, mld_source[1] + 2, xcc["s"][0][2], xcfl["s"][0][1] + 4)
-    box(top, "met2", mld["s"][-1][0], msf_drain[1] + 0.3, msf_drain[2], mld_source[1] + 2)
+    riser = box(top, "met2", mld["s"][-1][0], msf_drain[1] + 0.3, msf_drain[2], mld_source[1] + 2)
+    ring = msf["ring"][0]
+    cuts(top, "via", max(riser[0], ring[0]) + 0.1, ring[1] + 0.1, min(riser[2], ring[2]) - 0.1, ring[3] - 0.1)
     mlc_tap = max(mlc["b"][:-1], key=lambda rect: rect[1])
     mld_tap = min(mld["b"][:-1], key=lambda rect: rect[1])
     box(top, "met1", 4, mlc_tap[1], mlc_tap[2] - 4, mld_tap[3])
@@ -377,14 +421,11 @@ def draw():
     box(top, "met2", bend, head[1], bend + 1.5, msf_drain[1] + 2)
     box(top, "met2", bend, msf_drain[1] + 0.5, msf["d"][-1][2], msf_drain[1] + 2)
 
-    # vss: one met3 rail over both nmos sources, follower taps to the input device's
+    # vss: one met3 rail over both nmos sources
     mcs_source = mcs["s"][0]
     rail = box(top, "met3", 2, mcs_source[1] + 1, msk["box"][2] - 1, mcs_source[3] - 1)
     stack(top, "met2", "met3", rail[0], rail[1], mcs_source[2] - 0.5, rail[3])
     stack(top, "met2", "met3", msk["s"][0][0] + 0.6, rail[1], rail[2], rail[3])
-    msf_tap = min(msf["b"][:-1], key=lambda rect: rect[1])
-    mcs_tap = max(mcs["b"][:-1], key=lambda rect: rect[1])
-    box(top, "met1", msf_tap[0] + 6, mcs_tap[1], mcs_tap[2] - 6, msf_tap[3])
 
     # out: follower source, sink drain, rf, cf top plate
     msf_source = msf["s"][0]
@@ -427,9 +468,12 @@ def draw():
     stack(top, "met1", "met2", gate[0], ceiling + 2, gate[2], ceiling + 3)
     box(top, "met1", gate[0], gate[3] - 1, gate[2], ceiling + 3)
 
-    # wells: fill the gaps between pmos rows, clear of the follower
+    # wells: fill the gaps between pmos rows, and join the follower's ring to
+    # the load's well, as no other nwell may come within 4.5 um of the deep nwell
+    outer = msf["well"][0]
     fills = ((mlc["well"][0][0], mlc["box"][3] - 1, mlc["well"][0][2], mld["box"][1] + 1),
-             (mld["well"][0][0], mld["box"][3] - 1, xcc["well"][0][2], y4 + 1))
+             (mld["well"][0][0], mld["box"][3] - 1, xcc["well"][0][2], y4 + 1),
+             (outer[0], outer[3] - 1, min(outer[2], mld["well"][0][2]), mld["box"][1] + 1))
     for fill in fills:
         for layer in ("nwell", "hvi"):
             box(top, layer, *fill)

@@ -29,13 +29,14 @@ class BenchError(Exception):
 
 
 def wire_parameters(channel=CHANNEL):
-    """The channel's wire estimates, as .param lines for the block decks that hold the same nets."""
+    """The channel's capacitance estimates (wires, and the junctions that extraction leaves out), as
+    .param lines for the block decks that hold the same nets."""
     lines = []
     for line in channel.read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].lower().startswith("cw_"):
+        if fields and fields[0].lower().startswith(("cw_", "cj_")):
             if len(fields) != 4:
-                raise BenchError(f"cannot read the wire estimate '{line}'")
+                raise BenchError(f"cannot read the estimate '{line}'")
             lines.append(f".param {fields[0].lower()}={fields[3]}")
     if not lines:
         raise BenchError(f"{channel} holds no wire estimates")

@@ -24,8 +24,9 @@ def test_printed_value_missing_or_twice_or_garbled():
 
 def test_wire_estimates(tmp_path):
     channel = tmp_path / "channel.spice"
-    channel.write_text(".subckt rx_channel a b\nxsel a b input_select\ncw_tia_in tia_in vss 60f\n.ends\n")
-    assert modelbench.wire_parameters(channel) == [".param cw_tia_in=60f"]
+    channel.write_text(".subckt rx_channel a b\nxsel a b input_select\ncw_tia_in tia_in vss 60f\n"
+                       "cj_well tia_out vdd 0.2p\n.ends\n")
+    assert modelbench.wire_parameters(channel) == [".param cw_tia_in=60f", ".param cj_well=0.2p"]
     channel.write_text(".subckt rx_channel a b\n.ends\n")
     with pytest.raises(BenchError):
         modelbench.wire_parameters(channel)

@@ -13,6 +13,7 @@ cw_tia_out out vss {cw_tia_out}
 cw_buf buf vss {cw_buf}
 cw_bias vbp vss {cw_bias}
 cw_bias_bus vbb vss {cw_bias_bus}
+cj_follower_well out vdd {cj_follower_well}
 
 * bus load, noiseless as in the noise bench
 cbus bus 0 3.2p
