@@ -95,6 +95,11 @@ No.    Change from the first cut                                            tt  
 17     12 and 4 with RD kept, A0 of 42 to 60                                −43.5   −38.6   −38.2   no gain
 18     as 17 with RD 27 % longer, A0 of 48 to 69                            −43.3   −38.7   −37.6   no gain, peaking 0.8 dB
 19     12 drawn, and the bias mirrors on the reference diode (extracted)    −44.1   −38.9   −38.9   kept, see bias coupling below
+20     19, bus source gate held by 24 pF, output switch on a switched well  −44.9   −39.3   −39.4   kept, buffer and switch below
+21     20 and the follower's body on its source, l 1.5 µm                   −43.3   −41.3   −40.0   kept in part, schematic
+22     21 and vbn held by 24 pF                                             −45.1   −43.1   −41.4   kept, schematic
+23     22 and the follower at l 1.8 µm                                      −44.9   −42.2   −41.8   kept, schematic
+24     23 drawn in deep n-well (extracted)                                  −44.3   −41.5   −41.7   kept, −42 dBc not reached
 =====  ===================================================================  ======  ======  ======  ====================================
 
 Attempt 12 is kept. MBS runs at half its former current density on a diode of its own (vbb), behind an RC filter of 0.3 MHz, and its V_DSAT falls from 0.29 to 0.21 V. The native follower carries 2.5 mA over 600 µm, so its V_GS and the drain level stay where they were while the follower itself is more linear. The power at tt rises from 28.6 to 32.2 mW. The faster follower also damps the loop less. Peaking rises from 0.04 to 0.47 dB at ss and the phase margin at tt falls from 63 to 59 degrees (ac bench, schematic), both still far inside the peaking row's 1.5 dB. zt35 at ss rises by 0.1 dB to 61.6 dBΩ.
@@ -130,12 +135,75 @@ noise (nA)           104 → 106          97 → 99            122 → 124
 
 Peaking is read against the level at 1 MHz, which the bump no longer lifts, so it rises although the loop has more phase margin. The mirrors now carry the reference diode's own noise, which the filters downstream take out of the band except for about 2 nA. With 8 mismatch samples at ss and at ff (``signoff sim signoff/rx.toml thd --samples 8``) the worst THD is −37.6 dBc at ss, sample 3, against −37.3 dBc before, and −38.6 dBc at ff. The −39 dBc margin is still not reached.
 
+THD margin at every corner
+--------------------------
+
+The extracted channel of attempt 19 gave −38.9 dBc at ss and at ff, and 40 mismatch samples at ss reached −36.7 dBc. Attempts 20 to 24 took it to −44.3, −41.5 and −41.7 dBc at tt, ss and ff, with −40.8 dBc the worst of the locked mismatch samples (``signoff run signoff/rx.toml``, extracted core). The nominal target of −42 dBc at every corner is missed by 0.5 dB at ss and 0.3 dB at ff, so it stays in the pending list.
+
+Buffer and output switch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chain was split in copies of the bus_buffer testbench (``signoff sim`` at each corner, schematic). The out_switch was replaced by a 15 Ω resistor, then the bus load was moved to buf, then the load was taken away. THD at the bus, dBc:
+
+=========================================  ======  ======  ======
+Case                                       ss      tt      ff
+=========================================  ======  ======  ======
+buffer and switch as drawn in the plan     −53.9   −51.0   −46.3
+switch replaced by 15 Ω                    −49.5   −51.6   −52.1
+bus load on buf, no switch                 −49.5   −51.7   −52.1
+no load                                    −52.1   −59.0   −62.1
+=========================================  ======  ======  ======
+
+The buffer itself was about −52 dBc into the bus capacitance, and the switch added to it at ff and cancelled it at ss. At ff with the load on buf, an ideal 1 nF on the gate of MBS gave −62.1 dBc, while MBS at 4 mA, MBF at 4000 µm and both drain junctions removed moved it by at most 1.2 dB. The cause was the Cgd of MBS (about 0.6 pF) against the 5 pF that held vbbf. About a tenth of the bus swing reached the gate of MBS, and the source current moved with the output. The filter capacitor is now 24 pF (pfet 2000/4 µm) with XRB shortened to l = 25 µm, so the corner stays near 0.3 MHz. With the load on buf at ff, 5, 10, 20 and 40 pF of ideal capacitance gave −54.9, −56.6, −58.4 and −59.9 dBc.
+
+With vbbf held, the switch set the rest. At ff its NMOS turns off inside the swing, and at ss the PMOS carries the whole swing with a body effect that changes its resistance by a factor of two. Wider devices were worse (PMOS 1600 µm: −54.0, −51.6 and −50.1 dBc at ss, tt and ff). The PMOS n-well on a, with the NMOS cut to 100 µm, gave −57.8, −59.8 and −56.6 dBc. The well cannot stay on a with oe low, because a bus driven above buf by another channel would forward-bias the PMOS drain junction. Two small PMOS therefore switch the well to a when enabled and to vdd when disabled (XMWA, XMWB). The bus current with oe low is now 4.0 nA at worst (function bench, ff).
+
+Buffer and switch together now give −57.6, −59.3 and −55.4 dBc at ss, tt and ff in the bus_buffer testbench, and −65.4, −60.0 and −55.3 dBc of HD2 in place (model bench of ``signoff run signoff/rx.toml``). The n-well junctions of MBF and of the switch's PMOS sit on buf and are not in the schematic, because the kit's PMOS model has no well terminal. They are read when bus_buffer and out_switch are drawn.
+
+MCS drain headroom
+~~~~~~~~~~~~~~~~~~
+
+Each lever's figure was estimated from the slopes of attempts 3 and 9 (1 dB per 15 to 19 mV of drain level at ss, 1 dB per 42 to 57 mV at ff) before it was built. The figures below come from copies of the thd bench that also print the drain's extremes and the harmonics at d, tia_out, buf and the bus, on the schematic unless stated.
+
+Attempt 21 ties the native follower's body to its source. The follower's gain rises from 0.80 to 0.90 and the drain swing falls from 1.30 to 1.17 Vpp, about 65 mV less at each end. At a held drain level that was estimated at 3 to 4 dB at ss and 1.1 to 1.5 dB at ff. The follower's V_GS falls with the body effect, so the drain level was raised back with a longer channel. At l = 0.9 µm the drain sat 0.19 V lower, and THD was −44.9 dBc at ss but −35.4 dBc at ff. At l = 1.5 µm it gave −43.3, −41.3 and −40.0 dBc against −44.8, −39.7 and −39.1 dBc, so ss gained 1.6 dB and ff 0.9 dB. Higher follower current (3.5 mA, l = 1.2 µm) gave −39.5 and −40.3 dBc at ss and ff, and l = 4 µm gave −37.4 dBc at ss, because its gate capacitance on d lowered the loop gain. Neither was kept.
+
+At ff the drain's HD2 was −46.5 dBc but tia_out's −42.7 dBc, so the output stage made it. A diagnostic 20 pF on vbn gave 1.8, 1.8 and 1.4 dB at tt, ss and ff, because the Cgd of the follower sink MSK moved vbn by about 4 % of the output swing, the same mechanism as in the bus source. Holding vbpc or vbpf the same way made ff 1.5 dB worse and was not kept. Attempt 22 gives XCN 24 pF (nfet 2000/4 µm) and shortens XRN to l = 20 µm, which keeps the filter's corner near 0.2 MHz. It gave the estimated figures, −45.1, −43.1 and −41.4 dBc.
+
+Attempt 23 spends the margin at ss on ff. l = 1.8 µm raises the drain by about 25 mV, estimated at −1.5 dB at ss and +0.5 dB at ff. It gave −44.9, −42.2 and −41.8 dBc (l = 2 µm gave −41.7 and −42.1 dBc at ss and ff).
+
+Attempt 24 is attempt 23 drawn and extracted (below): −44.3, −41.5 and −41.7 dBc. The noise is 106, 98 and 124 nA, f3db at least 77.3 MHz (ss at 85 °C), peaking at most 0.90 dB, zt35 at ss 61.71 dBΩ and power 32.3 mW at tt (``signoff run signoff/rx.toml``). The higher loop gain of the faster follower raises A0 to 46, 53 and 37 and the loop gain at 35 MHz to 6.3 to 6.9 dB, at a phase margin of 57 to 58 degrees (ac bench). zt35 at ss rises by 0.32 dB toward its limit, and peaking by up to 0.4 dB.
+
+The remaining HD2 is the core's own at both ends of the drain window, so the next step is the architecture change named above: a smaller capacitance on the MCS drain (487.5 fF of it is wiring), or a more linear input stage. A follower sink current that follows the supply and temperature was estimated at about 30 mV of drain level at ss, 0.6 dB at ff, and was not built.
+
+Isolated p-well of the follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No rule of Magic's full set or of the kit's KLayout deck keeps the 5 V native NMOS out of a p-well isolated by deep n-well, and Magic extracts its body as the p-well node. layout/tia_core.py draws the deep n-well under the follower's array, an n-well ring over its edge with an n+ tap ring on vdd, and the p-well taps on out. The ring lies 1.33 µm from the load's n-well, under the 4.5 µm that Magic asks between deep n-well and another n-well, so the gap is filled and the ring joins the load's well on vdd. The wider array at l = 1.8 µm first put RD 0.3 µm from MLC (Magic's li.3, nwell.2a and tap rules). RD is now centred in its gap. The block keeps its 158.5 × 166.0 µm, and the MCS drain net holds 487.5 fF of wiring against 435.4 fF before, from the longer gate bars (extracted netlist).
+
+The p-well is about 1500 µm² with 160 µm of edge. Magic gives it 120 aF/µm² to the deep n-well as a linear capacitance, and the kit's junction data give about 0.38 pF at 2 V of reverse bias. The difference, 0.2 pF from tia_out to vdd, is an estimate in rx_channel beside the wire estimates, and the model's core deck reads it from there. The kit's parasitic diode for this junction (sky130_fd_pr__model__parasitic__diode_pw2dn) cannot stand in a transient. With area = 2500 and perim = 210 it gave 0.62 pF in .ac, but a 28 µA mean current and heavily distorted peaks under a 1.6 to 2.6 V reverse sine, because its series resistance scales to about 0.4 pΩ at that area. On tia_out it made THD −23 to −29 dBc. A copy of the model without the series resistance, applied to the extracted core, cost at most 0.2 dB of THD and 0.05 dB of peaking. The review of the change is case L19 to L21 in the design review.
+
+Longer mismatch run
+~~~~~~~~~~~~~~~~~~~
+
+``make mismatch`` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff on the extracted core (``signoff sim signoff/rx.toml BENCH --corner C --samples 40``, after attempt 24). CI keeps the 8 locked samples.
+
+=========  ======  ===================  ======  ===================  ===================
+Figure     Corner  Mean                 σ       Range                Worst
+=========  ======  ===================  ======  ===================  ===================
+THD        ss      −41.41 dBc           0.47    −42.11 to −40.19     −40.19 (sample 27)
+THD        ff      −41.72 dBc           0.24    −42.32 to −41.33     −41.33 (sample 4)
+zt35       ss      61.70 dBΩ            0.09    61.52 to 61.86
+zt35       ff      59.61 dBΩ            0.09    59.43 to 59.77
+=========  ======  ===================  ======  ===================  ===================
+
+Before attempts 20 to 24 the same run at ss gave a mean of −38.75 dBc, σ 0.80 dB and −36.68 dBc for sample 27. The spread at ss has nearly halved with the headroom, and the worst sample is 1.2 dB inside the −39 dBc that the design set itself.
+
 Model
 -----
 
 spurfree/model.py solves the closed loop from block runs of the same corner, which the model bench (spurfree/modelbench.py) makes through the corner's header and cells. benches/model/core.sp holds the extracted core with the bias block, the bus buffer, the output switch, the bus load and the channel's wire estimates, and drives tia_in through 1 F, so the loop through RF still sets every DC level. One ac run with tia_in driven and one with a current into tia_out give the two-port, the loaded gain A and the buffer's gain, a current into the bus gives the buffer's output resistance, two .noise runs give the densities at tia_out and at the bus, and a 35 MHz transient at the drive that gives 1 Vpp on the bus gives the harmonics. benches/model/select.sp gives the switch's two-port with both of its sides at the level of tia_in. The bench then runs benches/ac.sp and benches/thd.sp unchanged for the transistors' zt35 and THD.
 
-A is fitted from 10 MHz to 1 GHz with one zero and two poles, and the gate capacitance from the same range with the Miller part behind a pole of its own (36 MHz at tt). RF is taken at 1 kHz, where it is the resistor alone. The real part of the feedback admittance at 35 MHz reads 1.5 % lower, through the follower's capacitances, and that accounts for 0.11 dB of the −0.15 dB by which the model reads low at every corner. The fitted A accounts for 0.05 dB.
+A is fitted from 10 MHz to 1 GHz with one zero and two poles, and the gate capacitance from the same range with the Miller part behind a pole of its own (36 MHz at tt). RF is taken at 1 kHz, where it is the resistor alone. The real part of the feedback admittance at 35 MHz reads 1.5 % lower, through the follower's capacitances, and that accounts for 0.11 dB of the −0.15 dB by which the model reads low at every corner. The fitted A accounts for 0.05 dB. With the follower's body on its source (attempt 21 of the THD table) the real part at 35 MHz reads 2.3 % lower (1109 against 1084 Ω at tt, model bench), and the model reads 0.26 to 0.27 dB low at every corner. The locked row allows 0.5 dB, so the model was left as it is.
 
 The first draft of the noise model referred the amplifier's voltage noise through the whole node admittance at tia_in and gave 119 nA against the noise bench's 104 nA (tt, before the bias change). The amplifier's own noise moves the MCS drain by itself, so it drives no Miller current through Cgd, and the Miller part is now left out of that admittance. The model then gives 106.0, 98.1 and 123.4 nA against 106.2, 98.6 and 123.6 nA from the noise bench at tt, ss and ff.
 
@@ -203,3 +271,20 @@ ff, 3.465 V, 0 °C, passives high       61.58     79.5       0.62       48.6  59
 =====================================  ========  =========  =========  ====  ======  ========  =========
 
 Every row holds again. The function bench gave both selections within 0.05 dB of the zt35 above and at most 28.5 nA into the bus with oe low (sf at 85 °C). The least bandwidth is still at ss and 85 °C, 65.4 MHz, and the least THD at ss, 85 °C with the passives low (−38.3 dBc).
+
+After attempts 20 to 24 (follower in its isolated p-well, vbn and vbbf held, switched well of the output switch), ``make crossings`` ran all four benches again on the extracted core.
+
+=====================================  ========  =========  =========  ====  ======  ========  =========
+Crossing, extracted core, attempt 24   zt35      f3db       peaking    A0    PM      THD       noise
+                                       (dBΩ)     (MHz)      (dB)             (°)     (dBc)     (nA)
+=====================================  ========  =========  =========  ====  ======  ========  =========
+ss, 3.135 V, 85 °C                     61.93     77.3       0.56       44.0  60.5    −41.0     125.8
+ff, 3.465 V, 0 °C                      59.32     109.8      1.07       45.0  55.4    −43.9     96.9
+ff, 3.135 V, 85 °C                     59.51     89.8       0.64       36.2  59.3    −42.5     125.3
+sf, 3.135 V, 85 °C                     60.91     84.5       0.71       40.4  58.8    −41.6     124.1
+fs, 3.465 V, 0 °C                      60.69     100.5      0.98       50.3  56.2    −45.5     97.6
+ss, 3.135 V, 85 °C, passives low       59.33     88.5       0.53       35.1  60.3    −40.8     126.5
+ff, 3.465 V, 0 °C, passives high       61.90     94.3       0.94       56.3  56.8    −43.2     96.4
+=====================================  ========  =========  =========  ====  ======  ========  =========
+
+Every row holds. The function bench gave both selections within 0.05 dB of the zt35 above and at most 9.7 nA into the bus with oe low (sf at 85 °C). The least bandwidth is still at ss and 85 °C (77.3 MHz), the least THD is at ss, 85 °C with the passives low (−40.8 dBc), and the highest peaking, 1.07 dB at ff and 0 °C, leaves 0.43 dB to the row. zt35 reaches 61.93 dBΩ at ss and 85 °C, 0.57 dB inside its limit.

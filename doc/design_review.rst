@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, and a reading of the plan for the drawn core and the model added L7 to L11. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
+The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, a reading of the plan for the drawn core and the model added L7 to L11, and a reading of the drawn core with the thd bench run at three supplies and 40 mismatch samples added L12 to L18 (L13, L16 and L17 belong to the power-down mode and to drawing the other blocks, and are not in this table yet). A reviewer who had no part in it worked the follower's isolated p-well through before it was signed off, with ngspice, Magic and KLayout runs of its own, and added L19 to L21. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
 
 .. list-table::
    :header-rows: 1
@@ -18,31 +18,31 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - THD budgeted at the worst corner with the loop gain at 2f. The first cut (MCS 700/1 µm) gave −34.7 dBc at tt, dominated by the drain modulation of MCS; MCS at L = 2 µm fixed it (design notes, THD).
      - thd and thd_mismatch rows at every corner
-     - met: −44.1, −38.9, −38.9 dBc on the extracted core; the model applies the loop gain at 2f and 3f
+     - met: −44.3, −41.5, −41.7 dBc on the extracted core; the model applies the loop gain at 2f and 3f
    * - R2
      - An RC filter on the MLD gate turns the load into a resistor in the band, A0 falls from 40 to 25 and f3db at ss to 33 to 59 MHz.
      - high
      - MLD is cascoded by MLC, the filter capacitor is 10 pF, and the cascode gate is decoupled too.
      - f3db row at ss; ac bench prints A0 and phase margin
-     - met: 77.2 MHz at ss, A0 46, extracted core
+     - met: 91.2 MHz at ss, A0 53, extracted core
    * - R3
      - The drain pole sits at 65 to 90 MHz and A0 has no ceiling, so peaking at ff reaches 1.6 to 3.3 dB for A0 of 60 to 100.
      - medium
      - A0 is bounded by RD (about 3.1 kΩ) to 32 to 46, and CF with the Cgd of MCS damps the loop to 63 degrees of phase margin.
      - peaking row at every corner; crossing at ff and 0 °C
-     - met: peaking ≤ 0.54 dB at the corners and ≤ 0.64 dB at the crossings, extracted core
+     - met: peaking ≤ 0.90 dB at the corners and ≤ 1.07 dB at the crossings, extracted core
    * - R4
      - RF of 1.15 to 1.25 kΩ puts zt35 at 61.1 to 61.8 dBΩ at tt and 62.3 dBΩ at ss.
      - medium
      - RF is 1.09 kΩ, one straight res_high_po body, chosen from the closed-loop ac run.
      - zt35 row at every corner; crossings with res low at ss and res high at ff
-     - met: 60.41 dBΩ at tt, 61.39 at ss, 58.89 to 61.58 at the crossings, extracted core
+     - met: 60.76 dBΩ at tt, 61.71 at ss, 59.32 to 61.93 at the crossings, extracted core
    * - R5
      - A bent RF extracts 2 to 3 dB high, because LVS does not compare resistor bodies.
      - high
      - RF is one straight body with a dummy on each side in the layout.
      - zt35 on the extracted core
-     - met: zt35 59.18 to 61.39 dBΩ on the extracted core
+     - met: zt35 59.61 to 61.71 dBΩ on the extracted core
    * - R6
      - A circuit fault in RF can never be caught once tia_core is drawn.
      - high
@@ -54,31 +54,31 @@ The plan of the channel was reviewed before design work by reading the requireme
      - medium
      - The noise bench prints every device's share and fails on nan. Where the kit gives the selected switch less than 4kT/ron, its share is replaced by 4kT/ron taken to the bus through a current injected across it; other negative shares count as zero.
      - one-switch run at each corner (design notes); noise row at every corner
-     - met: 106, 99, 124 nA, switch corrected at every corner
+     - met: 106, 98, 124 nA, switch corrected at every corner
    * - R8
      - MBF near weak inversion puts 3 to 5 pF on tia_out and buf, while a long channel drives MBS into triode at the top of the swing at ss.
      - medium
      - MBF is 2 mm at the minimum length of 0.5 µm; its capacitances are in the loop and buffer simulations.
      - thd row at ss; crossing runs
-     - met: −38.9 dBc at ss; every crossing holds
+     - met: −41.5 dBc at ss; every crossing holds
    * - R9
      - A model built on the single-pole loop formula misses model_zt35 by 0.5 to 0.8 dB.
      - medium
      - The model solves the closed loop with A(s) holding the drain pole and Cgd and β(s) holding ron, the element, the input capacitance and CF.
      - model_zt35 row at every corner
-     - met: the model reads 0.15 dB below the transistors at tt, ss and ff
+     - met: the model reads 0.26 to 0.27 dB below the transistors at tt, ss and ff
    * - I1
      - No bench runs with oe low, so an output switch whose PMOS gate is tied to vss passes every row, and on the chip it connects a disabled buffer to a bus driven by another channel.
      - high
      - The function bench ends with oe low while the bus is held at four levels between the rails through 10 kΩ, and the row oe_off bounds the current from the channel into the bus. The slip is a planted fault.
      - oe_off row at every corner; fault tests/faults/oe_pmos_gate_to_vss.patch
-     - met: ≤ 11.8 nA; fault caught
+     - met: ≤ 4.0 nA; fault caught
    * - L1
      - THD has 1.0 dB of margin at ff with mismatch (−37.0 dBc, sample 2), and the drawn core adds capacitance on the MCS drain and tia_out that lowers the loop gain further.
      - high
      - Nineteen attempts are recorded (design notes, THD margin for drawing). MBS on its own filtered bias and the follower at 2.5 mA over 600 µm brought the worst on the schematic to −38.6 dBc nominal and −37.7 dBc with mismatch. On the extracted core, with the bias mirrors moved off the follower sink's gate, it is −38.9 and −37.6 dBc. The −39 dBc target is not reached. An NMOS cascode on MCS made HD2 worse, because the drain modulation it removes was cancelling part of the square-law HD2 of MCS.
      - thd and thd_mismatch rows at every corner on the extracted core; crossings
-     - open: thd rows met, −38.9 dBc nominal and −37.6 dBc with mismatch on the extracted core (thd_margin)
+     - met: −41.5 dBc nominal and −40.8 dBc with mismatch on the extracted core, after attempts 20 to 24 (L12, L15)
    * - L2
      - The gate of MBS takes vbp unfiltered, so the bias generators add about 25 nA in quadrature at the bus.
      - low
@@ -90,7 +90,7 @@ The plan of the channel was reviewed before design work by reading the requireme
      - medium
      - The locked mismatch rows run at tt, ss and ff.
      - zt35_mismatch and thd_mismatch rows
-     - met: zt35 59.00 to 61.45 dBΩ, THD −37.6 dBc at worst
+     - met: zt35 59.48 to 61.86 dBΩ, THD −40.8 dBc at worst
    * - L4
      - The block testbenches had a runner of their own that typed the corners a second time.
      - low
@@ -114,7 +114,7 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - MBS runs at 1.25 µA/µm with a V_DSAT of 0.21 V, and the bus_buffer testbench drives the real level (1.15 and 1.25 V, ±0.55 V). Buffer and switch give −53.9, −51.0 and −46.3 dBc at ss, tt and ff against the −50 dBc budget, so ff stays open.
      - bus_buffer testbench at every corner; thd rows
-     - open at ff (buffer_switch_hd)
+     - met: −57.6, −59.3 and −55.4 dBc at ss, tt and ff after L14
    * - L8
      - The one-finger MBS fault ends the thd post script with an error, which is no catch.
      - high
@@ -126,16 +126,58 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - The row f3db_ss_hot runs the ac bench at ss and 85 °C in CI, and the crossings are run again on the extracted core.
      - f3db_ss_hot row; crossings after drawing
-     - met: 63.6 MHz on the extracted core
+     - met: 77.3 MHz on the extracted core
    * - L10
      - Harmonic coefficients from DC transfer curves read the core's HD2 about 5 dB low and miss the switch's HD2 into the bus capacitance.
      - medium
      - The model takes its coefficients from a 35 MHz transient of the extracted core with the bus buffer, output switch and bus in place, and separates the buffer's own harmonics from the core's. The model bench prints its THD error against a channel transient of the same run.
      - model bench at tt, ss and ff
-     - met: +0.5, +1.7 and −1.6 dB at tt, ss and ff (stretch row thd_model_error, ±3 dB)
+     - met: +1.0, +2.3 and −1.5 dB at tt, ss and ff (stretch row thd_model_error, ±3 dB)
    * - L11
      - The dynamic range of the stretch row had two readings, 9 dB apart.
      - low
      - dr_db is 20 · log10(0.354 V / v_n,rms), the rms of a 1 Vpp sine over the rms output noise from 17.5 to 52.5 MHz.
      - unit test (114 µV rms gives 69.8 dB); model bench
-     - met: 70.2, 70.0 and 70.2 dB at tt, ss and ff (model bench)
+     - met: 69.8, 69.6 and 69.7 dB at tt, ss and ff (model bench)
+   * - L12
+     - THD at ss is bound by headroom at the top of the MCS drain swing, and 40 mismatch samples reach −36.7 dBc (sample 27), 0.7 dB from the limit.
+     - high
+     - The follower's body on its source lowers the drain swing, vbn is held against the sink's Cgd, and the follower's length sets the drain level between the ss and ff ends (design notes, THD margin at every corner).
+     - make mismatch, 40 samples at ss and ff; thd and thd_mismatch rows
+     - met: worst −40.19 dBc at ss (sample 27) over 40 samples, −40.8 dBc over the locked 8; nominal −42 dBc not reached (thd_margin)
+   * - L14
+     - At ff the buffer and output switch give −46.3 dBc of HD2 and add nearly in phase with the core's, so −42 dBc cannot come from the core alone.
+     - high
+     - The Cgd of MBS moved its gate through a 5 pF filter; the filter is now 24 pF. The switch's PMOS has its n-well switched to a when enabled and to vdd when disabled, and its NMOS is 100 µm.
+     - bus_buffer testbench at every corner; the model bench's buffer HD2 in place
+     - met: −57.6, −59.3, −55.4 dBc in the testbench and −65.4, −60.0, −55.3 dBc in place at ss, tt and ff
+   * - L15
+     - The first headroom levers add up to less than ss needs, and removing the cascode MLC would drop A to about 13.
+     - high
+     - The cascode stays. Each lever's figure was estimated from the drain-level slopes before it was built, and attempts 20 to 24 are recorded with their figures at each corner.
+     - thd row at ss and ff; design notes
+     - open: −44.3, −41.5, −41.7 dBc on the extracted core against the −42 dBc target; the next step is a smaller MCS drain capacitance or a more linear input stage
+   * - L18
+     - benches/core.sp repeats the loop-gain block of benches/ac.sp.
+     - low
+     - Both decks include one block, benches/loop_gain.inc, with their own probe nodes.
+     - ac bench and the core's own row
+     - met
+   * - L19
+     - The kit's p-well to deep n-well diode cannot stand in a transient: its series resistance scales to about 0.4 pΩ, it passes tens of µA under reverse bias, and on tia_out it puts THD at −31 dBc at ss.
+     - medium
+     - The junction is a linear 0.2 pF estimate in rx_channel on top of Magic's 120 aF/µm² overlap. A copy of the diode without its series resistance, on the extracted core, cost at most 0.2 dB of THD.
+     - thd and ac rows with the estimate in place
+     - met
+   * - L20
+     - The follower's body on out and its longer channel only work together. The long channel with the body on vss gives −33.8 dBc at ss, and the short one with the body on out −36.6 dBc at ff, so a layout that loses the deep n-well or ties the p-well taps to vss fails THD.
+     - medium
+     - Both landed in one change of the netlist and the drawing. LVS compares the body terminal, which the extraction gives as out for all 24 fingers.
+     - LVS of tia_core; thd at ss and ff
+     - met
+   * - L21
+     - The first comments on the follower claimed that its longer channel kept the drain level and that the well put 0.6 pF on out. The drain fell by 33 to 84 mV at l = 1.5 µm, and the well gives 0.26 to 0.41 pF.
+     - low
+     - The comments give the measured effect, and the drain level is set by the length chosen at 1.8 µm.
+     - operating point of d in the thd copies (design notes)
+     - met
