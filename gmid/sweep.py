@@ -18,7 +18,7 @@ BUILD = ROOT / "build" / "gmid"
 DEVICES = {
     "nfet_g5v0d10v5": {"polarity": 1, "lengths": [0.5, 1, 2, 4], "vgs_min": 0.2},
     "pfet_g5v0d10v5": {"polarity": -1, "lengths": [0.5, 1, 2, 4], "vgs_min": 0.2},
-    "nfet_05v0_nvt": {"polarity": 1, "lengths": [0.9, 1, 2, 4], "vgs_min": -0.5},
+    "nfet_05v0_nvt": {"polarity": 1, "lengths": [0.9, 1, 1.8, 2, 4], "vgs_min": -0.5},
 }
 
 # locked corners: models, supply (V), temperature (C)

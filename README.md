@@ -14,7 +14,7 @@ spurfree-cmut-rx is one receive channel of a CMUT ultrasound imaging chip, built
                                                            └──────┘
 ```
 
-The series switch of the selected element connects it to the TIA input, and the shunt switch of the other element grounds it. The TIA is a common-source NMOS (MCS) with a cascoded PMOS current-source load (MLD, MLC), followed by a native source follower (MSF), with one straight res_high_po resistor (RF) and a MIM capacitor (CF) in the feedback. The native follower keeps the MCS drain only about 0.3 to 0.5 V above the output, which leaves the cascoded load in saturation at the slow, cold corner. The bus current source (MBS) runs at a low current density from a bias line of its own (vbb), filtered inside bus_buffer, so it stays in saturation at the top of the bus swing at ss and adds no bias noise. There is no differential pair, whose idle half would add input-referred noise. The bus follower (MBF) has its n-well tied to its source, so its gain has no body effect.
+The series switch of the selected element connects it to the TIA input, and the shunt switch of the other element grounds it. The TIA is a common-source NMOS (MCS) with a cascoded PMOS current-source load (MLD, MLC), followed by a native source follower (MSF), with one straight res_high_po resistor (RF) and a MIM capacitor (CF) in the feedback. The native follower keeps the MCS drain only about 0.3 to 0.5 V above the output, which leaves the cascoded load in saturation at the slow, cold corner. It sits in a p-well of its own, isolated by deep n-well and tied to its source, so it has no body effect and the MCS drain swings 1.15 Vpp rather than 1.3 Vpp for 1 Vpp at the bus. The bus current source (MBS) runs at a low current density from a bias line of its own (vbb), filtered inside bus_buffer, so it stays in saturation at the top of the bus swing at ss and adds no bias noise. There is no differential pair, whose idle half would add input-referred noise. The bus follower (MBF) has its n-well tied to its source, so its gain has no body effect. The PMOS of the output switch has its n-well switched to the buffer's side while oe is high and to vdd while it is low, so it carries the whole swing without body effect and a bus driven by another channel forward-biases no junction. The gates of MBS and of the follower sink MSK are held by 24 pF each, because their Cgd would otherwise move them with the output.
 
 ## Results
 
@@ -58,7 +58,7 @@ make tia CORNER=ss TEMP=0    # ac, noise and a 35 MHz transient of the whole cha
 make test                    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test` and `make model`, writes doc/datasheet.rst and its plots from those runs. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws tia_core into build/layout/tia_core.gds, `make extract` checks and extracts it through signoff, and `make picture` redraws doc/tia_core_layout.png. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
+`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test`, `make model` and `make mismatch`, writes doc/datasheet.rst and its plots from those runs. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws tia_core into build/layout/tia_core.gds, `make extract` checks and extracts it through signoff, and `make picture` redraws doc/tia_core_layout.png. `make mismatch` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff (build/mismatch), outside CI. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
 
 The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout picture doc/tia_core_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run installs the Python packages into a virtual environment, rebuilds the device tables and sizes, draws the core and runs `make test`.
 
@@ -82,7 +82,7 @@ The channel holds no clocked or synthesised logic: sel and oe are static pins, d
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level rx_channel |
-| benches/ | one ngspice deck a row of the specification, the core's loop bench and the crossings configuration; benches/blocks/ holds the block testbenches and their configuration, benches/model/ the block decks of the model bench |
+| benches/ | one ngspice deck a row of the specification, the core's loop bench, the loop-gain block that it shares with the ac bench, and the crossings configuration; benches/blocks/ holds the block testbenches and their configuration, benches/model/ the block decks of the model bench |
 | spurfree/ | raw-file reader, harmonic extraction, noise integration and the noise budget, run as the benches' post scripts; the channel's model, its bench, its long records and the datasheet generator |
 | gmid/ | device sweeps and the sizing script |
 | layout/ | the gdstk script that draws tia_core, and its plot script |
