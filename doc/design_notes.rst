@@ -203,7 +203,7 @@ Model
 
 spurfree/model.py solves the closed loop from block runs of the same corner, which the model bench (spurfree/modelbench.py) makes through the corner's header and cells. benches/model/core.sp holds the extracted core with the bias block, the bus buffer, the output switch, the bus load and the channel's wire estimates, and drives tia_in through 1 F, so the loop through RF still sets every DC level. One ac run with tia_in driven and one with a current into tia_out give the two-port, the loaded gain A and the buffer's gain, a current into the bus gives the buffer's output resistance, two .noise runs give the densities at tia_out and at the bus, and a 35 MHz transient at the drive that gives 1 Vpp on the bus gives the harmonics. benches/model/select.sp gives the switch's two-port with both of its sides at the level of tia_in. The bench then runs benches/ac.sp and benches/thd.sp unchanged for the transistors' zt35 and THD.
 
-A is fitted from 10 MHz to 1 GHz with one zero and two poles, and the gate capacitance from the same range with the Miller part behind a pole of its own (36 MHz at tt). RF is taken at 1 kHz, where it is the resistor alone. The real part of the feedback admittance at 35 MHz reads 1.5 % lower, through the follower's capacitances, and that accounts for 0.11 dB of the −0.15 dB by which the model reads low at every corner. The fitted A accounts for 0.05 dB. With the follower's body on its source (attempt 21 of the THD table) the real part at 35 MHz reads 2.3 % lower (1109 against 1084 Ω at tt, model bench), and the model reads 0.26 to 0.27 dB low at every corner. The locked row allows 0.5 dB, so the model was left as it is.
+A is fitted from 10 MHz to 1 GHz with one zero and two poles, and the gate capacitance from the same range with the Miller part behind a pole of its own (36 MHz at tt). RF is taken at 1 kHz, where it is the resistor alone. The real part of the feedback admittance at 35 MHz reads 1.5 % lower, through the follower's capacitances, and that accounts for 0.11 dB of the −0.15 dB by which the model reads low at every corner. The fitted A accounts for 0.05 dB. With the follower's body on its source (attempt 21 of the THD table) the real part at 35 MHz reads 2.3 % lower (1109 against 1084 Ω at tt, model bench), and the model reads 0.24 to 0.25 dB low at every corner, with the estimate of the well junction in its core deck (``signoff run signoff/rx.toml``). The locked row allows 0.5 dB, so the model was left as it is.
 
 The first draft of the noise model referred the amplifier's voltage noise through the whole node admittance at tia_in and gave 119 nA against the noise bench's 104 nA (tt, before the bias change). The amplifier's own noise moves the MCS drain by itself, so it drives no Miller current through Cgd, and the Miller part is now left out of that admittance. The model then gives 106.0, 98.1 and 123.4 nA against 106.2, 98.6 and 123.6 nA from the noise bench at tt, ss and ff.
 

@@ -66,7 +66,7 @@ The plan of the channel was reviewed before design work by reading the requireme
      - medium
      - The model solves the closed loop with A(s) holding the drain pole and Cgd and β(s) holding ron, the element, the input capacitance and CF.
      - model_zt35 row at every corner
-     - met: the model reads 0.26 to 0.27 dB below the transistors at tt, ss and ff
+     - met: the model reads 0.24 to 0.25 dB below the transistors at tt, ss and ff
    * - I1
      - No bench runs with oe low, so an output switch whose PMOS gate is tied to vss passes every row, and on the chip it connects a disabled buffer to a bus driven by another channel.
      - high

@@ -18,36 +18,36 @@ The series switch of the selected element connects it to the TIA input, and the 
 
 ## Results
 
-The figures below come from `signoff run signoff/rx.toml` with tia_core drawn and extracted, and agree with doc/datasheet.rst, which `make datasheet` writes from the same run with the worst value and margin of every row, the model's parameters and the curves: its extracted netlist (build/extracted/tia_core.spice, written by `make extract` or by the run itself) is simulated in place of its schematic, and the other blocks are transistor-level schematics with estimated junction areas. The wires between blocks are estimates in rx_channel. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
+The figures below come from `signoff run signoff/rx.toml` with tia_core drawn and extracted, and agree with doc/datasheet.rst, which `make datasheet` writes from the same run with the worst value and margin of every row, the model's parameters and the curves: its extracted netlist (build/extracted/tia_core.spice, written by `make extract` or by the run itself) is simulated in place of its schematic, and the other blocks are transistor-level schematics with estimated junction areas. The wires between blocks are estimates in rx_channel, and so is the part of the follower's p-well junction that extraction leaves out. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.41 | 61.39 | 59.18 | extracted core |
-| Upper −3 dB frequency | ≥ 60 MHz | 80.2 | 77.2 | 78.9 | extracted core |
-| Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 65.4 | | extracted core |
-| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.54 | 0.50 | 0.41 | extracted core |
-| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −44.1 | −38.9 | −38.9 | extracted core |
-| Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.005 | 1.007 | 1.005 | extracted core |
-| Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 106 | 99 | 124 | extracted core |
+| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.76 | 61.71 | 59.61 | extracted core |
+| Upper −3 dB frequency | ≥ 60 MHz | 94.8 | 91.2 | 93.3 | extracted core |
+| Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 77.3 | | extracted core |
+| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.90 | 0.77 | 0.82 | extracted core |
+| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −44.3 | −41.5 | −41.7 | extracted core |
+| Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.003 | 1.005 | 1.004 | extracted core |
+| Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 106 | 98 | 124 | extracted core |
 | Isolation of the unselected element, worse selection | ≤ −40 dB | −82.3 | −82.6 | −80.7 | extracted core |
-| Supply power, idle | ≤ 40 mW at tt | 32.2 | | | extracted core |
-| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.41 to 60.43 | 61.39 to 61.43 | 59.18 to 59.19 | extracted core |
-| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.24 to 60.48 | 61.22 to 61.45 | 59.00 to 59.26 | extracted core |
-| THD over mismatch | ≤ −36 dBc | −44.4 to −43.7 | −39.8 to −37.6 | −39.4 to −38.6 | extracted core |
-| Bus current with oe low | ≤ 1000 nA | 0.5 | 0.3 | 11.8 | extracted core |
-| Model minus transistors, zt35 | −0.5 to 0.5 dB | −0.15 | −0.15 | −0.15 | model |
-| Upper −3 dB frequency of the model | ≥ 60 MHz | 82.9 | 79.8 | 81.9 | model |
-| THD over a long record, stretch | ≤ −46 dBc | −43.6 | −37.2 | −40.5 | model |
-| Dynamic range, stretch | ≥ 66 dB | 70.2 | 70.0 | 70.2 | model |
-| Model minus transistors, THD, stretch | −3 to 3 dB | 0.5 | 1.7 | −1.6 | model |
+| Supply power, idle | ≤ 40 mW at tt | 32.3 | | | extracted core |
+| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.76 to 60.78 | 61.71 to 61.75 | 59.61 to 59.62 | extracted core |
+| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.62 to 60.91 | 61.56 to 61.86 | 59.48 to 59.76 | extracted core |
+| THD over mismatch | ≤ −36 dBc | −44.5 to −44.0 | −42.0 to −40.8 | −42.2 to −41.3 | extracted core |
+| Bus current with oe low | ≤ 1000 nA | 0.3 | 0.2 | 4.0 | extracted core |
+| Model minus transistors, zt35 | −0.5 to 0.5 dB | −0.25 | −0.25 | −0.24 | model |
+| Upper −3 dB frequency of the model | ≥ 60 MHz | 99.1 | 95.1 | 97.6 | model |
+| THD over a long record, stretch | ≤ −46 dBc | −43.2 | −39.1 | −43.2 | model |
+| Dynamic range, stretch | ≥ 66 dB | 69.8 | 69.5 | 69.6 | model |
+| Model minus transistors, THD, stretch | −3 to 3 dB | 1.1 | 2.4 | −1.5 | model |
 
-The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 17 devices and 7 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (60.6, 61.3 and 61.8 degrees at tt, ss and ff, at least 45 required). The core measures 158.5 × 166.0 µm (26,321 µm²).
+The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 17 devices and 7 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (57.7, 59.0 and 58.2 degrees at tt, ss and ff, at least 45 required). The core measures 158.5 × 166.0 µm (26,321 µm²), with the follower's deep n-well inside that outline.
 
-The loop gain at low frequency (A0) is 40, 46 and 32 at tt, ss and ff, with a phase margin of 61, 61 and 62 degrees at a crossover near 54 MHz (ac bench, extracted core). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
+The loop gain at low frequency (A0) is 46, 53 and 37 at tt, ss and ff, with a phase margin of 57, 58 and 58 degrees at a crossover of 62 to 64 MHz (ac bench, extracted core). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
 
-The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.15 dB below the transistors at every corner and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
+The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.24 to 0.25 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
 
-The worst THD over corners and mismatch is −37.6 dBc, short of the −39 dBc margin that the design set itself before drawing, the buffer and output switch give −46.3 dBc at ff against −50 dBc budgeted, and the model's THD misses the stretch row of −46 dBc. All three stand in signoff/pending, and doc/design_notes.rst records the attempts. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the extracted core, and every row holds there (design notes).
+The worst THD over corners is −41.5 dBc (ss) and over the locked mismatch samples −40.8 dBc, and 40 samples at ss and at ff (`make mismatch`) give −40.2 dBc at worst. The design's own target of −42 dBc at every corner is missed by 0.5 dB at ss and 0.3 dB at ff after five recorded attempts, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending with the power-down mode and the drawing of the other blocks, which are not built yet, and doc/design_notes.rst records the attempts. The buffer and output switch give −55 dBc of HD2 or better in place at every corner. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the extracted core, and every row holds there (design notes).
 
 ## Use
 
