@@ -7,11 +7,13 @@ core: loop gain and phase margin of the tia core with its element, switch and bu
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xsel ele0 ele1 tia_in sel vdd vss input_select
-xdut tia_in tia_out vbp vbpc vbn vdd vss tia_core
-xbias iref vbp vbpc vbb vbn vdd vss bias
+* active mode
+vpd pd 0 0
+xsel ele0 ele1 tia_in sel pd vdd vss input_select
+xdut tia_in tia_out vbp vbpc vbn pd vdd vss tia_core
+xbias iref pd vbp vbpc vbb vbn vdd vss bias
 xbuf tia_out buf vbb vdd vss bus_buffer
-xoe buf bus oe vdd vss out_switch
+xoe buf bus oe pd vdd vss out_switch
 
 * elements, 44 pf each with 1 pf of flip-chip parasitic
 iele0 0 ele0 dc 0 ac 0

@@ -5,7 +5,9 @@ function: power-up, each element selected in turn, then the output switch opened
 * supply ramps over 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
-xdut ele0 ele1 bus sel oe iref vdd vss rx_channel
+* active mode
+vpd pd 0 0
+xdut ele0 ele1 bus sel oe pd iref vdd vss rx_channel
 
 * elements: the selected one carries 35 mhz and the other 25 mhz, swapped just before sel rises
 bele0 0 ele0 i = 100u*(time < 3.45u ? sin(2*pi*35e6*time) : sin(2*pi*25e6*time))

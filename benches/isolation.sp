@@ -4,7 +4,9 @@ isolation: unselected element against the selected one at 35 mhz
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xdut ele0 ele1 bus sel oe iref vdd vss rx_channel
+* active mode
+vpd pd 0 0
+xdut ele0 ele1 bus sel oe pd iref vdd vss rx_channel
 
 * elements, 44 pf each with 1 pf of flip-chip parasitic
 iele0 0 ele0 dc 0 ac 1

@@ -4,7 +4,9 @@ noise: input-referred noise current of the channel over 17.5 to 52.5 mhz
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xdut ele0 ele1 bus sel oe iref vdd vss rx_channel
+* active mode
+vpd pd 0 0
+xdut ele0 ele1 bus sel oe pd iref vdd vss rx_channel
 
 * elements, ele0 selected
 iele0 0 ele0 dc 0 ac 1

@@ -5,7 +5,9 @@ power: supply power of the idle channel after a supply ramp
 * supply ramps over 1 us, as from the chip's regulator
 vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
-xdut ele0 ele1 bus sel oe iref vdd vss rx_channel
+* active mode
+vpd pd 0 0
+xdut ele0 ele1 bus sel oe pd iref vdd vss rx_channel
 
 * elements, quiet
 cele0 ele0 0 44p

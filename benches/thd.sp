@@ -4,7 +4,9 @@ thd: distortion of the channel at 35 mhz and 1 vpp on the bus
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xdut ele0 ele1 bus sel oe iref vdd vss rx_channel
+* active mode
+vpd pd 0 0
+xdut ele0 ele1 bus sel oe pd iref vdd vss rx_channel
 
 * elements, ele0 driven; the amplitude is set below for 1 vpp on the bus
 iele0 0 ele0 dc 0 sin(0 400u 35e6) ac 1

@@ -1,10 +1,10 @@
-.subckt rx_channel ele0 ele1 bus sel oe iref vdd vss
+.subckt rx_channel ele0 ele1 bus sel oe pd iref vdd vss
 
-xsel ele0 ele1 tia_in sel vdd vss input_select
-xtia tia_in tia_out vbp vbpc vbn vdd vss tia_core
-xbias iref vbp vbpc vbb vbn vdd vss bias
+xsel ele0 ele1 tia_in sel pd vdd vss input_select
+xtia tia_in tia_out vbp vbpc vbn pd vdd vss tia_core
+xbias iref pd vbp vbpc vbb vbn vdd vss bias
 xbuf tia_out buf vbb vdd vss bus_buffer
-xoe buf bus oe vdd vss out_switch
+xoe buf bus oe pd vdd vss out_switch
 
 * wires between blocks, estimates until the channel is drawn
 cw_tia_in tia_in vss 60f

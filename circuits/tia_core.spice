@@ -1,4 +1,4 @@
-.subckt tia_core in out vbp vbpc vbn vdd vss
+.subckt tia_core in out vbp vbpc vbn pd vdd vss
 
 * input device
 * 4 ma at gm/id 4.35, l 2 um: low dibl, and the higher vgs lifts the drain window at ff and 85 c
@@ -26,12 +26,20 @@ XCFL vdd vbpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=4 nf=18 ad=130 as=130
 * no body effect, so its gain is 0.9 and the mcs drain swings 1.15 vpp, not 1.3
 * l 1.8 um gives back part of the vgs that the body no longer adds, which balances
 * the top of the drain swing at ss against its bottom at ff
-XMSF1 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF2 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF3 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF4 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF5 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF6 vdd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF1 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF2 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF3 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF4 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF5 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+XMSF6 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+* follower header, off in power-down, or rd would lift d and the follower would charge
+* out and, through rf, the mcs gate; on, 400 um at l 0.5 is about 16 ohm, 40 mv of the
+* follower's 2 v of v_ds at 2.5 ma, and an ac ground for its drain current at 35 mhz;
+* 25 um fingers, the height of the follower's row
+XMHD fd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
+* pull-down of out in power-down, which takes in through rf and keeps mcs off;
+* leakage is all it holds, so 2 um, a few ff on out
+XMPD out pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2.5 ma, 50 times the bias diode
 XMSK out vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=40 ad=290 as=290 pd=1000 ps=1000
 

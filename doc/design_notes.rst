@@ -198,6 +198,27 @@ zt35       ff      59.61 dBΩ            0.09    59.43 to 59.77
 
 Before attempts 20 to 24 the same run at ss gave a mean of −38.75 dBc, σ 0.80 dB and −36.68 dBc for sample 27. The spread at ss has nearly halved with the headroom, and the worst sample is 1.2 dB inside the −39 dBc that the design set itself.
 
+Power-down
+----------
+
+pd high opens both series switches and closes both shunt switches, through two NOR gates of sel and pd in input_select and an inverter after each for its shunt. out_switch enables its transmission gate from oe and not pd, so power-down releases the bus as oe low does. In the bias block a series switch opens the iref pin from the reference diode, a clamp holds the mirror gate line and, through XRN, vbn at vss, and three small PMOS pull vbp, vbpc and vbb to vdd. In tia_core a PMOS header of 400 µm on the native follower's drain (net fd) cuts off the follower, and a 2 µm NMOS pulls tia_out, and through RF tia_in, to vss, so MCS stays off while RD holds its drain at vdd.
+
+In power-down (powerdown bench, ``signoff run signoff/rx.toml``, extracted core) every node is driven. tia_in and tia_out sit within 20 µV of vss, the MCS drain and the filtered gates vbpf and vbbf at vdd, vbn and the mirror gate line below 1 µV, and the iref pin at vdd, where the chip's mirror runs out of compliance. Only the buffer's output buf is held by leakage, at 0.27 V at ff and 0.63 V at ss, between MBF in subthreshold and MBS off (diagnostic copy of the bench at 5.4 µs, schematic). No junction is forward-biased.
+
+=========================================  =====  =====  =====  ======
+Row, extracted core                        tt     ss     ff     Limit
+=========================================  =====  =====  =====  ======
+supply and iref current in power-down (µA)  0.057  0.059  0.067  ≤ 10
+wake-up (µs)                               2.95   3.20   2.70   ≤ 5
+bus current in power-down (nA)             0.027  0.005  1.27   ≤ 1000
+=========================================  =====  =====  =====  ======
+
+The wake-up is set by the filter of vbpf, as estimated, and the bus level is always the later of the two figures. The 35 MHz transimpedance is back within 0.5 dB after 1.0 to 1.25 µs. The header's planted fault (its gate on vss in the netlist and in the drawing) draws 1073 to 1381 µA in power-down (faults check of the same run), because the follower then charges tia_out against the pull-down.
+
+The added devices cost little in the active mode. On the schematic at ff, against the same runs without the mode, zt35 rose by 0.006 dB, f3db fell by 0.06 MHz, THD rose by 0.06 dB and the noise by 0.03 nA, and power fell by 0.01 mW (``signoff sim signoff/rx.toml BENCH --schematic`` on both trees). A short in place of the header takes back 0.03 dB of that THD and the 0.006 dB of zt35, and the out_switch NMOS gate on oe, as before, 0.02 dB of THD. Neither moves the noise, and both leave f3db 0.01 MHz lower than the full mode, so the NOR gates, the bias switches and the pull-down account for the 0.07 MHz of f3db and the 0.03 nA of noise. The isolation row improved from −82.3 to −98.6 dB at tt on the extracted core, because every switch gate now has a driver of its own. Before, the unselected element's shunt gate shared a node with the selected series switch's gate, whose Cgs carries the signal.
+
+The first powerdown bench read 50 µA in power-down. The chip's mirror was fed from the channel's own supply source, so its reference branch was counted with the channel. The mirror now runs from a source of its own, and the bench counts only the channel's supply and the current into the iref pin. The header was first written with 10 µm fingers and drawn with 25 µm fingers, the height of the follower's row, and LVS matched them because it compares the total width. The netlist now gives the 16 fingers as drawn, so the schematic and the extracted core simulate the same device.
+
 Model
 -----
 

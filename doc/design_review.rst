@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, a reading of the plan for the drawn core and the model added L7 to L11, and a reading of the drawn core with the thd bench run at three supplies and 40 mismatch samples added L12 to L18 (L13, L16 and L17 belong to the power-down mode and to drawing the other blocks, and are not in this table yet). A reviewer who had no part in it worked the follower's isolated p-well through before it was signed off, with ngspice, Magic and KLayout runs of its own, and added L19 to L21. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
+The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, a reading of the plan for the drawn core and the model added L7 to L11, and a reading of the drawn core with the thd bench run at three supplies and 40 mismatch samples added L12 to L18 (L17 belongs to drawing the other blocks and is not in this table yet, and L13 is covered so far only for the drawn core). A reviewer who had no part in it worked the follower's isolated p-well through before it was signed off, with ngspice, Magic and KLayout runs of its own, and added L19 to L21. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,12 @@ The plan of the channel was reviewed before design work by reading the requireme
      - The follower's body on its source lowers the drain swing, vbn is held against the sink's Cgd, and the follower's length sets the drain level between the ss and ff ends (design notes, THD margin at every corner).
      - make mismatch, 40 samples at ss and ff; thd and thd_mismatch rows
      - met: worst −40.19 dBc at ss (sample 27) over 40 samples, −40.8 dBc over the locked 8; nominal −42 dBc not reached (thd_margin)
+   * - L13
+     - Once a block is drawn, a fault patched into its netlist alone makes LVS refuse it, so no circuit fault in a drawn block can be caught.
+     - high
+     - A fault in a drawn block is one patch of its netlist and its drawing script together, rebuilt with make layout. The follower header's gate on vss is the first such fault in tia_core.
+     - faults check of signoff/rx.toml, fault follower_header_on
+     - open: caught for tia_core; the faults of input_select, bus_buffer and out_switch wait for those blocks to be drawn
    * - L14
      - At ff the buffer and output switch give −46.3 dBc of HD2 and add nearly in phase with the core's, so −42 dBc cannot come from the core alone.
      - high
@@ -157,6 +163,12 @@ The plan of the channel was reviewed before design work by reading the requireme
      - The cascode stays. Each lever's figure was estimated from the drain-level slopes before it was built, and attempts 20 to 24 are recorded with their figures at each corner.
      - thd row at ss and ff; design notes
      - open: −44.3, −41.5, −41.7 dBc on the extracted core against the −42 dBc target; the next step is a smaller MCS drain capacitance or a more linear input stage
+   * - L16
+     - Clamping the mirror gate line in power-down would leave the chip's 50 µA flowing into the iref pin, while a row that leaves the pin out passes on leakage.
+     - medium
+     - A series switch opens the pin from the reference diode and a second switch clamps the gate line, and vbn through its filter, to vss. The powerdown bench feeds iref from a PMOS mirror on vdd and counts the pin's current in pd_current.
+     - pd_current row at every corner
+     - met
    * - L18
      - benches/core.sp repeats the loop-gain block of benches/ac.sp.
      - low

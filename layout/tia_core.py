@@ -11,6 +11,8 @@ XCC = (50, 4, 9)
 XCFL = (50, 4, 18)
 MSF = (25, 1.8, 24)    # the six copies in one array
 MSK = (25, 1, 40)
+MHD = (25, 0.5, 16)    # the follower's row height, for w 400
+MPD = (2, 0.5, 1)
 
 # res_high_po width and length, mim width and length
 RF = (1.41, 3.5)
@@ -360,6 +362,12 @@ def draw():
     rd_x = snap((mlc["box"][2] + msf["box"][0]) / 2 - 1.45)
     rd = tied_resistor(top, "rd", RD, rd_x, y2 + 2)
 
+    # header in the follower's row, so the two drain plates meet edge to edge,
+    # and the pull-down above the sink's drain plate
+    mhd = place(top, finger_array("mhd", "pfet", *MHD), snap(msf["box"][2] + 0.3), y2)
+    vdd_strap = (mhd["s"][-1][0], mhd["s"][0][1], mhd["s"][-1][0] + 8)
+    mpd = place(top, finger_array("mpd", "nfet", *MPD), vdd_strap[2] + 2, msk["box"][3] + 1.2)
+
     # load and the mos capacitors
     y3 = mlc["box"][3] + ROW_GAP
     mld = place(top, finger_array("mld", "pfet", *MLD), 0, y3, flip=True)
@@ -384,7 +392,7 @@ def draw():
     rfl = tied_resistor(top, "rfl", RFL, -14, y2 + 2)
 
     # sources to bodies, and the mos capacitors' drains to their sources
-    for device in (mcs, msk, msf, mld, xcfl, xcc):
+    for device in (mcs, msk, msf, mhd, mpd, mld, xcfl, xcc):
         stack(top, "met1", "met2", *device["s"][-1])
     for device in (xcfl, xcc):
         x0 = device["box"][0]
@@ -405,12 +413,16 @@ def draw():
     mlc_source = mlc["s"][0]
     box(top, "met2", 2, mlc_source[1] + 2, mlc_source[2] - 2.4, mld["d"][0][3] - 2)
 
-    # vdd: load and capacitor sources, cascode well, follower drain and ring, rd
-    mld_source = mld["s"][0]
+    # fd: follower drain plate across to the header's
     msf_drain = msf["d"][0]
-    sheet = box(top, "met2", 2, mld_source[1] + 2, xcc["s"][0][2], xcfl["s"][0][1] + 4)
-    riser = box(top, "met2", mld["s"][-1][0], msf_drain[1] + 0.3, msf_drain[2], mld_source[1] + 2)
+    box(top, "met2", msf_drain[2] - 0.5, msf_drain[1], mhd["d"][0][0] + 0.5, msf_drain[3])
+
+    # vdd: load and capacitor sources, cascode well, header source, follower ring, rd
+    mld_source = mld["s"][0]
     ring = msf["ring"][0]
+    sheet = box(top, "met2", 2, mld_source[1] + 2, xcc["s"][0][2], xcfl["s"][0][1] + 4)
+    stack(top, "met2", "met3", *vdd_strap, sheet[1] + 2)
+    riser = box(top, "met2", mld["s"][-1][0], ring[1] - 0.3, msf_drain[2], mld_source[1] + 2)
     cuts(top, "via", max(riser[0], ring[0]) + 0.1, ring[1] + 0.1, min(riser[2], ring[2]) - 0.1, ring[3] - 0.1)
     mlc_tap = max(mlc["b"][:-1], key=lambda rect: rect[1])
     mld_tap = min(mld["b"][:-1], key=lambda rect: rect[1])
@@ -418,8 +430,9 @@ def draw():
     head = stack(top, "met1", "met2", *rd["p"][0])
     bend = msf["box"][0] - 3
     box(top, "met2", head[0], head[1], bend + 1.5, head[3])
-    box(top, "met2", bend, head[1], bend + 1.5, msf_drain[1] + 2)
-    box(top, "met2", bend, msf_drain[1] + 0.5, msf["d"][-1][2], msf_drain[1] + 2)
+    box(top, "met2", bend, head[1], bend + 1.5, ring[3] + 0.3)
+    box(top, "met2", bend, ring[1] - 0.3, ring[0] + 2.5, ring[3] + 0.3)
+    cuts(top, "via", ring[0] + 0.1, ring[1] + 0.1, ring[0] + 2.4, ring[3] - 0.1)
 
     # vss: one met3 rail over both nmos sources
     mcs_source = mcs["s"][0]
@@ -446,6 +459,20 @@ def draw():
     box(top, "met2", column[0], head[1], head[2], head[3])
     stack(top, "met2", "met3", ledge[0] + 0.55, head[1], ledge[2], ledge[3] - 1)
 
+    # out: pull-down drain down to the sink's drain plate
+    drain = mpd["d"][-1]
+    box(top, "met2", drain[0], msk["d"][0][3] - 1, drain[2], drain[3])
+
+    # vss: pull-down body down to the sink's top tap row
+    msk_tap = max(msk["b"][:-1], key=lambda rect: rect[1])
+    tap = mpd["b"][-1]
+    box(top, "met1", tap[0], msk_tap[1], tap[2], tap[1])
+
+    # pd: header and pull-down gates on a lane above the sink
+    pd = box(top, "met1", mhd["g"][-1][0], msk["box"][3] + 0.2, mpd["g"][-1][2], msk["box"][3] + 0.8)
+    for gate in (mhd["g"][-1], mpd["g"][-1]):
+        box(top, "met1", gate[0], pd[1], gate[2], gate[1])
+
     # vbn: sink gate brought out below the row
     gate = msk["g"][-1]
     vbn = box(top, "met1", gate[0], -1.5, gate[2], gate[1] + 0.5)
@@ -469,11 +496,14 @@ def draw():
     box(top, "met1", gate[0], gate[3] - 1, gate[2], ceiling + 3)
 
     # wells: fill the gaps between pmos rows, and join the follower's ring to
-    # the load's well, as no other nwell may come within 4.5 um of the deep nwell
+    # the load's and the header's wells, as no other nwell may come within 4.5 um
+    # of the deep nwell
     outer = msf["well"][0]
+    header = mhd["well"][0]
     fills = ((mlc["well"][0][0], mlc["box"][3] - 1, mlc["well"][0][2], mld["box"][1] + 1),
              (mld["well"][0][0], mld["box"][3] - 1, xcc["well"][0][2], y4 + 1),
-             (outer[0], outer[3] - 1, min(outer[2], mld["well"][0][2]), mld["box"][1] + 1))
+             (outer[0], outer[3] - 1, min(outer[2], mld["well"][0][2]), mld["box"][1] + 1),
+             (outer[2] - 1, header[1], header[0] + 1, header[3]))
     for fill in fills:
         for layer in ("nwell", "hvi"):
             box(top, layer, *fill)
@@ -484,6 +514,7 @@ def draw():
     label(top, "vbp", "met1", rfl["n"][0])
     label(top, "vbpc", "met2", vbpc)
     label(top, "vbn", "met1", vbn)
+    label(top, "pd", "met1", pd)
     label(top, "vdd", "met2", sheet)
     label(top, "vss", "met3", rail)
     return top

@@ -194,6 +194,25 @@ def plot_transimpedance(models, runs, path):
     save(figure, path)
 
 
+def plot_wake(folder, path):
+    import matplotlib.pyplot as plt
+
+    figure, (bus, supply) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+        plot = read_raw(folder / corner / "powerdown.raw")[0]
+        time = np.real(plot["time"]) * 1e6
+        bus.plot(time, np.real(plot["v(bus)"]), color=color, linewidth=0.4, label=corner)
+        supply.plot(time, np.real(plot["supply_ma"]), color=color, label=corner)
+    bus.set_ylabel("bus (V)")
+    supply.set_ylabel("supply current (mA)")
+    supply.set_xlabel("time (µs)")
+    for axes in (bus, supply):
+        axes.axvspan(1.0, 5.6, color="0.9", zorder=0)
+        axes.grid(True, linewidth=0.3)
+    supply.legend(fontsize=8, loc="center right")
+    save(figure, path)
+
+
 def plot_noise(models, path):
     figure, axes = canvas()
     frequency = np.logspace(6, np.log10(2e8), 300)
@@ -257,6 +276,7 @@ PINS = [
     ("bus", "analog out", "column bus, 3.2 pF ∥ 310 kΩ"),
     ("sel", "static in, 3.3 V CMOS", "low selects ele0, high selects ele1"),
     ("oe", "static in, 3.3 V CMOS", "high connects the buffer to the bus"),
+    ("pd", "static in, 3.3 V CMOS", "high powers the channel down, holds both elements at vss and releases the bus"),
     ("iref", "bias in", "50 µA sunk into the pin"),
     ("vdd, vss", "supply", "3.135 to 3.465 V"),
 ]
@@ -298,8 +318,10 @@ def write(arguments):
     plot_noise(models, doc / "input_noise.png")
     plot_distortion(records, doc / "distortion.png")
     plot_spectrum(records["tt"], np.load(folder / "spectrum-tt.npy"), doc / "spectrum.png")
+    plot_wake(run / "spec" / "powerdown", doc / "wake.png")
 
     results = []
+    powerdown = []
     for row in rows:
         found = measured.get(row["name"])
         if not found:
@@ -310,6 +332,9 @@ def write(arguments):
         kind = " (stretch)" if row.get("stretch") else ""
         results.append((description(row) + kind, limit_text(row), number(value), where, number(margin),
                         row.get("unit", ""), source(row)))
+        if row["figure"].startswith("powerdown."):
+            powerdown.append((description(row), limit_text(row), number(value), where, number(margin),
+                              row.get("unit", "")))
 
     parameters = [
         ("open-loop gain, fitted from 10 MHz up", "a0", ""),
@@ -416,6 +441,25 @@ def write(arguments):
         "on the extracted core. CI keeps the locked 8 samples.",
         "",
         table(("Figure", "Corner", "Samples", "Mean", "σ", "Range", "Worst"), spread_rows),
+        "",
+        "Power-down",
+        "==========",
+        "",
+        "With pd high both series switches are open and both shunt switches closed, so both elements are "
+        "held at vss, and the bus is released as with oe low. The bias block opens the iref pin from its "
+        "diode and clamps the mirror gate line to vss, so the chip's reference source rises to its "
+        "compliance and stops, and it pulls the PMOS bias lines to vdd. A PMOS header on the native "
+        "follower's drain and a small pull-down on tia_out hold the amplifier off. When pd falls, the "
+        "filters of the bias lines set the wake-up. The powerdown bench runs the channel, raises pd while "
+        "another driver holds the bus through 10 kΩ at four levels between the rails, and lowers it again, "
+        "with iref fed from a PMOS mirror on vdd. Its rows, from the run above:",
+        "",
+        table(("Row", "Limit", "Worst", "Where", "Margin", "Unit"), powerdown),
+        "",
+        ".. figure:: wake.png",
+        "",
+        "   Bus and supply current of the powerdown bench at tt, ss and ff, pd high over the shaded span. "
+        "The element carries 100 µA at 35 MHz throughout.",
         "",
         "The drawn core alone is judged by ``signoff run signoff/tia_core.toml`` of the same commit, whose "
         f"verdict was SIGNOFF {core['verdict']}: zero DRC errors, an LVS match and the phase margin of the "

@@ -110,6 +110,48 @@ def function(arguments):
     return [("zt_db", value) for value in figures]
 
 
+def wake(arguments):
+    path = raw_path(arguments.raw)
+    plot = find_plot(path, "time", arguments.node.lower())
+    time = np.asarray(plot["time"])
+    values = np.asarray(plot[arguments.node])
+    step = (time[-1] - time[0]) / (time.size - 1)
+    length = round(arguments.periods / arguments.f0 / step)
+    stride = round(arguments.stride / step)
+    first = int(np.searchsorted(time, arguments.edge - step / 2))
+    if first + length > time.size or stride < 1:
+        raise PostError("record ends before the first window after the edge")
+
+    # dc and 35 mhz transimpedance in sliding windows of whole periods
+    ends, levels, gains = [], [], []
+    for start in range(first, time.size - length + 1, stride):
+        window = slice(start, start + length + 1)
+        result = harmonics(time[window], values[window], arguments.f0, arguments.periods, 2)
+        ends.append(time[start + length])
+        levels.append(result.dc)
+        gains.append(20 * math.log10(result.fundamental / arguments.amplitude))
+    ends, levels, gains = np.array(ends), np.array(levels), np.array(gains)
+
+    # settled from the first window after which every window stays inside its tolerance
+    def settled(outside):
+        if outside[-1]:
+            raise PostError("the last window is outside its own tolerance")
+        late = np.flatnonzero(outside)
+        index = 0 if late.size == 0 else late[-1] + 1
+        if index >= len(ends) - arguments.hold:
+            raise PostError("the record ends before the wake-up holds")
+        return (ends[index] - arguments.edge) * 1e6
+
+    dc_us = settled(np.abs(levels - levels[-1]) > arguments.dc_tolerance)
+    gain_us = settled(np.abs(gains - gains[-1]) > arguments.gain_tolerance)
+    return {
+        "wake_us": max(dc_us, gain_us),
+        "wake_dc_us": dc_us,
+        "wake_zt_us": gain_us,
+        "zt_final_db": float(gains[-1]),
+    }
+
+
 def parser():
     main = argparse.ArgumentParser(prog="python3 -m spurfree.post")
     commands = main.add_subparsers(dest="command", required=True)
@@ -136,6 +178,19 @@ def parser():
     selection.add_argument("--amplitude", type=float, required=True, help="element current, A peak")
     selection.add_argument("--window", type=float, nargs=2, action="append", required=True)
     selection.set_defaults(measure=function)
+
+    woken = commands.add_parser("wake", help="time from pd falling to a settled bus and gain")
+    woken.add_argument("--raw", required=True)
+    woken.add_argument("--node", required=True)
+    woken.add_argument("--f0", type=float, required=True)
+    woken.add_argument("--amplitude", type=float, required=True, help="element current, A peak")
+    woken.add_argument("--edge", type=float, required=True, help="time at which pd falls, s")
+    woken.add_argument("--periods", type=int, required=True, help="periods of f0 in a window")
+    woken.add_argument("--stride", type=float, default=50e-9, help="step between windows, s")
+    woken.add_argument("--dc-tolerance", type=float, default=10e-3, help="V")
+    woken.add_argument("--gain-tolerance", type=float, default=0.5, help="dB")
+    woken.add_argument("--hold", type=int, default=20, help="windows that must follow the settled one")
+    woken.set_defaults(measure=wake)
     return main
 
 

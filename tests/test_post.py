@@ -194,3 +194,34 @@ def test_function_window_outside_record_fails(tmp_path):
     run = post("function", "--raw", "function.raw", "--node", "v(bus)", "--f0", "35e6",
                "--amplitude", "100e-6", "--window", "6e-7", "1e-6", run_folder=tmp_path)
     assert_fails(run, "does not cover the window")
+
+
+def write_wake(path, dc_tau, gain_tau, edge=1e-6, stop=9e-6, step=1e-10):
+    time = step * np.arange(round(stop / step) + 1)
+    after = np.clip(time - edge, 0, None)
+    level = 2.0 - 0.8 * np.exp(-after / dc_tau)
+    amplitude = 0.1 * (1 - 0.5 * np.exp(-after / gain_tau))
+    values = level + amplitude * np.sin(2 * np.pi * F0 * time)
+    write_binary_raw(path, "Transient Analysis (linearized)", ["time", "v(bus)"], [time, values])
+
+
+def wake_run(tmp_path):
+    return post("wake", "--raw", "wake.raw", "--node", "v(bus)", "--f0", "35e6", "--amplitude", "100e-6",
+                "--edge", "1e-6", "--periods", "7", run_folder=tmp_path)
+
+
+def test_wake_from_the_slower_of_level_and_gain(tmp_path):
+    write_wake(tmp_path / "wake.raw", dc_tau=0.5e-6, gain_tau=0.2e-6)
+    result = figures(wake_run(tmp_path))
+
+    # 10 mv of 0.8 v takes 4.38 tau and 0.5 db of a gain that starts at half 2.19 tau; a
+    # window is read at its end, so it may be late by its 0.2 us and one 50 ns step
+    assert 2.19 <= result["wake_dc_us"] <= 2.19 + 0.25
+    assert 0.438 <= result["wake_zt_us"] <= 0.438 + 0.25
+    assert result["wake_us"] == result["wake_dc_us"]
+    assert result["zt_final_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_wake_that_never_settles_fails(tmp_path):
+    write_wake(tmp_path / "wake.raw", dc_tau=5e-6, gain_tau=0.2e-6)
+    assert_fails(wake_run(tmp_path), "wake-up holds")

@@ -8,7 +8,9 @@ vground vss 0 dc 0
 * bias as in the channel
 iref 0 iref 50u
 rref iref 0 1meg
-xbias iref vbp vbpc vbb vbn vdd vss bias
+* active mode
+vpd pd 0 0
+xbias iref pd vbp vbpc vbb vbn vdd vss bias
 
 * tia output through the native follower's output resistance
 vin in_source 0 dc 1.2 ac 1 sin(1.2 0.55 {f_signal} 50n)
@@ -19,7 +21,7 @@ xdut in buf vbb vdd vss bus_buffer
 * enabled out_switch and the bus
 voe oe_source 0 dc {vdd}
 roe oe_source oe 1k
-xswitch buf bus oe vdd vss out_switch
+xswitch buf bus oe pd vdd vss out_switch
 cbus bus 0 3.2p
 rbus bus 0 310k
 

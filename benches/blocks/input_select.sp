@@ -20,7 +20,9 @@ cpad1 ele1 0 1p
 vtia tia_source 0 dc 1 ac 0
 rtia tia_in tia_source 20
 
-xdut ele0 ele1 tia_in sel vdd vss input_select
+* active mode
+vpd pd 0 0
+xdut ele0 ele1 tia_in sel pd vdd vss input_select
 
 .control
 set num_threads=1
@@ -138,8 +140,8 @@ end
 alter vsel dc = 0
 tran 0.1n 150n
 meas tran t_edge when v(sel_source)=$&vdd_value/2 rise=1
-meas tran t_bar when v(xdut.sel_b)=$&vdd_value/2 fall=1
-meas tran t_buf when v(xdut.sel_buf)=$&vdd_value/2 rise=1
+meas tran t_bar when v(xdut.g0)=$&vdd_value/2 fall=1
+meas tran t_buf when v(xdut.g1)=$&vdd_value/2 rise=1
 if t_buf > t_bar
   let t_sel = t_buf - t_edge
 else

@@ -12,7 +12,9 @@ voe_on oe_on_source 0 dc {vdd} pulse(0 {vdd} 2n 1n 1n 1 2)
 roe_on oe_on_source oe_on 1k
 va_on a_on_source 0 dc 2 sin(2 {a_swing} {f_signal} 50n)
 ra_on a_on_source a_on 10
-xon a_on bus_on oe_on vdd vss out_switch
+* active mode
+vpd pd 0 0
+xon a_on bus_on oe_on pd vdd vss out_switch
 cbus_on bus_on 0 3.2p
 rbus_on bus_on 0 310k
 * 1 ma sink for the on-resistance sweep, zero elsewhere
@@ -23,7 +25,7 @@ voe_off oe_off_source 0 dc 0 pulse(0 0 2n 1n 1n 1 2)
 roe_off oe_off_source oe_off 1k
 va_off a_off_source 0 dc 2 sin(2 {a_swing} {f_signal} 50n)
 ra_off a_off_source a_off 10
-xoff a_off bus_off oe_off vdd vss out_switch
+xoff a_off bus_off oe_off pd vdd vss out_switch
 vbus_off bus_off_source 0 dc 0
 rbus_off bus_off_source bus_off 10k
 

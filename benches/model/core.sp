@@ -2,10 +2,12 @@ model core: the tia core in place, open-loop two-port, noise and 35 mhz harmonic
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xtia in out vbp vbpc vbn vdd vss tia_core
-xbias iref vbp vbpc vbb vbn vdd vss bias
+* active mode
+vpd pd 0 0
+xtia in out vbp vbpc vbn pd vdd vss tia_core
+xbias iref pd vbp vbpc vbb vbn vdd vss bias
 xbuf out buf vbb vdd vss bus_buffer
-xoe buf bus oe vdd vss out_switch
+xoe buf bus oe pd vdd vss out_switch
 
 * wire estimates of the channel on these nets
 cw_tia_in in vss {cw_tia_in}

@@ -2,7 +2,9 @@ model select: the selected series switch and its element in place
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xsel ele0 ele1 tia_in sel vdd vss input_select
+* active mode
+vpd pd 0 0
+xsel ele0 ele1 tia_in sel pd vdd vss input_select
 
 * unselected element on its shunt switch
 cele1 ele1 0 44p

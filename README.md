@@ -16,38 +16,43 @@ spurfree-cmut-rx is one receive channel of a CMUT ultrasound imaging chip, built
 
 The series switch of the selected element connects it to the TIA input, and the shunt switch of the other element grounds it. The TIA is a common-source NMOS (MCS) with a cascoded PMOS current-source load (MLD, MLC), followed by a native source follower (MSF), with one straight res_high_po resistor (RF) and a MIM capacitor (CF) in the feedback. The native follower keeps the MCS drain only about 0.3 to 0.5 V above the output, which leaves the cascoded load in saturation at the slow, cold corner. It sits in a p-well of its own, isolated by deep n-well and tied to its source, so it has no body effect and the MCS drain swings 1.15 Vpp rather than 1.3 Vpp for 1 Vpp at the bus. The bus current source (MBS) runs at a low current density from a bias line of its own (vbb), filtered inside bus_buffer, so it stays in saturation at the top of the bus swing at ss and adds no bias noise. There is no differential pair, whose idle half would add input-referred noise. The bus follower (MBF) has its n-well tied to its source, so its gain has no body effect. The PMOS of the output switch has its n-well switched to the buffer's side while oe is high and to vdd while it is low, so it carries the whole swing without body effect and a bus driven by another channel forward-biases no junction. The gates of MBS and of the follower sink MSK are held by 24 pF each, because their Cgd would otherwise move them with the output.
 
+pd powers the channel down. Both elements are then held at vss by their shunt switches, the bus is released as with oe low, and the bias block opens the iref pin from its diode, so the chip's reference source stops. A PMOS header on the follower's drain and a small pull-down on tia_out hold the amplifier off, with no switch on tia_in or on the MCS drain. The channel then draws less than 0.1 µA, and it is back within 10 mV and 0.5 dB about 3 µs after pd falls, as long as the bias filters take.
+
 ## Results
 
 The figures below come from `signoff run signoff/rx.toml` with tia_core drawn and extracted, and agree with doc/datasheet.rst, which `make datasheet` writes from the same run with the worst value and margin of every row, the model's parameters and the curves: its extracted netlist (build/extracted/tia_core.spice, written by `make extract` or by the run itself) is simulated in place of its schematic, and the other blocks are transistor-level schematics with estimated junction areas. The wires between blocks are estimates in rx_channel, and so is the part of the follower's p-well junction that extraction leaves out. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.76 | 61.71 | 59.61 | extracted core |
+| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.77 | 61.72 | 59.62 | extracted core |
 | Upper −3 dB frequency | ≥ 60 MHz | 94.8 | 91.2 | 93.3 | extracted core |
 | Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 77.3 | | extracted core |
-| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.90 | 0.77 | 0.82 | extracted core |
-| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −44.3 | −41.5 | −41.7 | extracted core |
+| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.91 | 0.79 | 0.84 | extracted core |
+| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −44.2 | −41.5 | −41.6 | extracted core |
 | Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.003 | 1.005 | 1.004 | extracted core |
 | Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 106 | 98 | 124 | extracted core |
-| Isolation of the unselected element, worse selection | ≤ −40 dB | −82.3 | −82.6 | −80.7 | extracted core |
+| Isolation of the unselected element, worse selection | ≤ −40 dB | −98.6 | −102.4 | −87.9 | extracted core |
 | Supply power, idle | ≤ 40 mW at tt | 32.3 | | | extracted core |
-| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.76 to 60.78 | 61.71 to 61.75 | 59.61 to 59.62 | extracted core |
-| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.62 to 60.91 | 61.56 to 61.86 | 59.48 to 59.76 | extracted core |
-| THD over mismatch | ≤ −36 dBc | −44.5 to −44.0 | −42.0 to −40.8 | −42.2 to −41.3 | extracted core |
+| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.77 to 60.81 | 61.72 to 61.80 | 59.62 to 59.64 | extracted core |
+| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.49 to 60.92 | 61.44 to 61.87 | 59.35 to 59.78 | extracted core |
+| THD over mismatch | ≤ −36 dBc | −44.5 to −43.9 | −42.2 to −41.1 | −42.0 to −41.2 | extracted core |
 | Bus current with oe low | ≤ 1000 nA | 0.3 | 0.2 | 4.0 | extracted core |
+| Supply and iref current in power-down | ≤ 10 µA | 0.057 | 0.059 | 0.067 | extracted core |
+| Wake-up from power-down | ≤ 5 µs | 2.95 | 3.20 | 2.70 | extracted core |
+| Bus current in power-down | ≤ 1000 nA | 0.03 | 0.005 | 1.3 | extracted core |
 | Model minus transistors, zt35 | −0.5 to 0.5 dB | −0.25 | −0.25 | −0.24 | model |
-| Upper −3 dB frequency of the model | ≥ 60 MHz | 99.1 | 95.1 | 97.6 | model |
+| Upper −3 dB frequency of the model | ≥ 60 MHz | 99.1 | 95.2 | 97.7 | model |
 | THD over a long record, stretch | ≤ −46 dBc | −43.2 | −39.1 | −43.2 | model |
 | Dynamic range, stretch | ≥ 66 dB | 69.8 | 69.5 | 69.6 | model |
-| Model minus transistors, THD, stretch | −3 to 3 dB | 1.1 | 2.4 | −1.5 | model |
+| Model minus transistors, THD, stretch | −3 to 3 dB | 1.1 | 2.3 | −1.5 | model |
 
-The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 17 devices and 7 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (57.7, 59.0 and 58.2 degrees at tt, ss and ff, at least 45 required). The core measures 158.5 × 166.0 µm (26,321 µm²), with the follower's deep n-well inside that outline.
+The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 19 devices and 8 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (57.6, 58.9 and 58.1 degrees at tt, ss and ff, at least 45 required). The core measures 158.5 × 166.0 µm (26,321 µm²), with the follower's deep n-well inside that outline.
 
 The loop gain at low frequency (A0) is 46, 53 and 37 at tt, ss and ff, with a phase margin of 57, 58 and 58 degrees at a crossover of 62 to 64 MHz (ac bench, extracted core). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
 
 The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.24 to 0.25 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
 
-The worst THD over corners is −41.5 dBc (ss) and over the locked mismatch samples −40.8 dBc, and 40 samples at ss and at ff (`make mismatch`) give −40.2 dBc at worst. The design's own target of −42 dBc at every corner is missed by 0.5 dB at ss and 0.3 dB at ff after five recorded attempts, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending with the power-down mode and the drawing of the other blocks, which are not built yet, and doc/design_notes.rst records the attempts. The buffer and output switch give −55 dBc of HD2 or better in place at every corner. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the extracted core, and every row holds there (design notes).
+The worst THD over corners is −41.5 dBc (ss) and over the locked mismatch samples −41.1 dBc, and 40 samples at ss and at ff (`make mismatch`) give −40.2 dBc at worst. The design's own target of −42 dBc at every corner is missed by 0.5 dB at ss and 0.3 dB at ff after five recorded attempts, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending with the drawing of the other blocks, which is not done yet, and doc/design_notes.rst records the attempts. The buffer and output switch give −55 dBc of HD2 or better in place at every corner. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the extracted core, and every row holds there (design notes).
 
 ## Use
 
@@ -62,7 +67,7 @@ make test                    # unit tests, then signoff run on every configurati
 
 The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout picture doc/tia_core_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run installs the Python packages into a virtual environment, rebuilds the device tables and sizes, draws the core and runs `make test`.
 
-The channel holds no clocked or synthesised logic: sel and oe are static pins, decoded by inverters inside input_select and out_switch. The logic parts of the sign-off check (self-checking bench, reset test in Icarus, OpenROAD flow and logic fault) therefore do not apply.
+The channel holds no clocked or synthesised logic: sel, oe and pd are static pins, decoded by inverters and NOR gates inside input_select, out_switch and bias. The logic parts of the sign-off check (self-checking bench, reset test in Icarus, OpenROAD flow and logic fault) therefore do not apply.
 
 ![tia_core layout](doc/tia_core_layout.png)
 
@@ -74,6 +79,7 @@ The channel holds no clocked or synthesised logic: sel and oe are static pins, d
 | bus | analog out | column bus, 3.2 pF ∥ 310 kΩ |
 | sel | static in, 3.3 V CMOS | low selects ele0, high selects ele1 |
 | oe | static in, 3.3 V CMOS | high connects the buffer to the bus |
+| pd | static in, 3.3 V CMOS | high powers the channel down, holds both elements at vss and releases the bus |
 | iref | bias in | 50 µA sunk into the pin |
 | vdd, vss | supply | 3.135 to 3.465 V |
 
