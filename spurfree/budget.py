@@ -98,8 +98,15 @@ def budget(plot, switch, switch_power=None, band=BAND_HZ):
     gain = output / source
 
     shares = contributions(plot)
-    if switch not in shares:
-        raise NoiseError(f"no noise vector for the switch {switch}")
+
+    # a drawn switch comes back as fingers of its own, summed before the negative-power test
+    parts = [switch] if isinstance(switch, str) else list(switch)
+    missing = [name for name in parts if name not in shares]
+    if missing or not parts:
+        raise NoiseError(f"no noise vector for the switch {', '.join(missing) or '(none given)'}")
+    if not isinstance(switch, str):
+        switch = parts[0].rsplit(".", 1)[0] + ".switch" if len(parts) > 1 else parts[0]
+        shares[switch] = sum(shares.pop(name) for name in parts)
 
     def referred(power):
         return 1e9 * band_rms(frequency, np.sqrt(np.clip(power, 0, None) / gain), band)

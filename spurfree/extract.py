@@ -172,6 +172,59 @@ def buffer_parameters(two_port, bus_run, load_farad=3.2e-12, load_ohm=310e3):
     return Buffer(gain, rout, output_farad, load_farad, load_ohm)
 
 
+def subcircuit_lines(netlist_text, subcircuit):
+    """Element lines of one subcircuit, lower case, with continuation lines joined."""
+    joined = []
+    for line in netlist_text.lower().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    try:
+        start = next(i for i, line in enumerate(joined) if line.split()[:2] == [".subckt", subcircuit])
+    except StopIteration:
+        raise ExtractionError(f"the netlist has no subcircuit {subcircuit}") from None
+    body = []
+    for line in joined[start + 1 :]:
+        if line.startswith(".ends"):
+            return body
+        if line.strip() and not line.startswith("*"):
+            body.append(line.split())
+    raise ExtractionError(f"subcircuit {subcircuit} has no .ends")
+
+
+def transistors(netlist_text, subcircuit):
+    """Each kit MOS of a subcircuit as its instance name and drain, gate, source and body nets,
+    whatever extraction named it."""
+    found = []
+    for fields in subcircuit_lines(netlist_text, subcircuit):
+        if fields[0].startswith("x") and len(fields) >= 6 and re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", fields[5]):
+            found.append((fields[0], *fields[1:5]))
+    return found
+
+
+def switch_devices(netlist_text, subcircuit, first, second):
+    """Every transistor whose channel runs between two nets, fingers each on its own."""
+    found = [name for name, drain, _, source, _ in transistors(netlist_text, subcircuit)
+             if {drain, source} == {first, second}]
+    if not found:
+        raise ExtractionError(f"no transistor between {first} and {second} in {subcircuit}")
+    return found
+
+
+def devices_on(netlist_text, subcircuit, net):
+    """Every element of a subcircuit with a terminal on a net."""
+    found = []
+    for fields in subcircuit_lines(netlist_text, subcircuit):
+        if fields[0].startswith("x"):
+            nodes = [field for field in fields[1:] if "=" not in field][:-1]
+            if net in nodes:
+                found.append(fields[0])
+    if not found:
+        raise ExtractionError(f"nothing on {net} in {subcircuit}")
+    return found
+
+
 def feedback_resistor(netlist_text, subcircuit="tia_core"):
     """Instance name of the resistor from out to in inside the core, schematic or extracted."""
     lines = netlist_text.lower().splitlines()
@@ -192,10 +245,11 @@ def feedback_resistor(netlist_text, subcircuit="tia_core"):
     return found[0]
 
 
-def noise_parameters(two_port, noise_out, noise_bus, resistor, temperature_c, loop):
+def noise_parameters(two_port, noise_out, noise_bus, resistor, temperature_c, loop, bias_devices=()):
     """Densities at 35 mhz: every device at out but rf, over |A|, as the amplifier's voltage at its
     gate; rf's own current through the output admittance; the switch as 4kT ron; and what the
-    buffer, output switch and their bias put on the bus by themselves."""
+    buffer, output switch and their bias (bias_devices, the bias block's devices on vbb) put on
+    the bus by themselves."""
     noise_frequency = np.real(np.asarray(noise_out["frequency"]))
     shares_out = contributions(noise_out)
     shares_bus = contributions(noise_bus)
@@ -211,7 +265,8 @@ def noise_parameters(two_port, noise_out, noise_bus, resistor, temperature_c, lo
         for name, power in shares_out.items()
         if name != rf_name and not name.startswith(("xbuf.", "xoe."))
     )
-    buffer_names = [name for name in shares_bus if name.startswith(BUFFER_DEVICES)]
+    buffer_names = [name for name in shares_bus
+                    if name.startswith(BUFFER_BLOCKS) or name in set(bias_devices)]
     if not buffer_names:
         raise ExtractionError("no noise vectors of the buffer at the bus")
     buffer = sum(max(at(noise_frequency, shares_bus[name], F0_HZ), 0.0) for name in buffer_names)
@@ -224,8 +279,8 @@ def noise_parameters(two_port, noise_out, noise_bus, resistor, temperature_c, lo
     )
 
 
-# the buffer's own devices and the generator of its bias
-BUFFER_DEVICES = ("xbuf.", "xoe.", "xbias.xmn3", "xbias.xmp2")
+# the buffer's own blocks; the generator of its bias is found on vbb
+BUFFER_BLOCKS = ("xbuf.", "xoe.")
 
 
 def distortion_parameters(two_port, transient, f0=F0_HZ, periods=14, order=5):

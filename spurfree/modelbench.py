@@ -124,7 +124,9 @@ def build_model(folder, netlist, temperature_c):
         two_port, raw(folder, "select_element"), raw(folder, "select_input")
     )
     buffer = extract.buffer_parameters(two_port, raw(folder, "core_bus"))
-    resistor = extract.feedback_resistor(Path(netlist).read_text())
+    text = Path(netlist).read_text()
+    resistor = extract.feedback_resistor(text)
+    bias = [f"xbias.{name}" for name in extract.devices_on(text, "bias", "vbb")]
     noise = extract.noise_parameters(
         two_port,
         raw(folder, "core_noise_out"),
@@ -132,6 +134,7 @@ def build_model(folder, netlist, temperature_c):
         resistor,
         temperature_c,
         loop,
+        bias,
     )
     distortion = extract.distortion_parameters(two_port, raw(folder, "core_tran"))
     return equations.Model(loop, buffer, noise, distortion)

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .budget import budget, density, switch_thermal_power
+from .extract import ExtractionError, switch_devices
 from .harmonics import harmonics
 from .noise import input_noise_na
 from .rawfile import RawFileError, read_raw
@@ -71,7 +72,14 @@ def noise(arguments):
     power = switch_thermal_power(
         plot["frequency"], frequency, transfer["v(bus)"], ron, corner_temperature(arguments)
     )
-    result = budget(plot, arguments.switch, power)
+    switch = arguments.switch
+    if arguments.switch_cell:
+        cells = raw_path(arguments.cells).read_text()
+        first, second = arguments.between
+        switch = [f"{arguments.switch}.{name}"
+                  for name in switch_devices(cells, arguments.switch_cell, first, second)]
+    result = budget(plot, switch, power)
+    label = switch if isinstance(switch, str) else f"{arguments.switch} ({len(switch)} devices)"
 
     for device, share in sorted(result.devices.items(), key=lambda item: -item[1]):
         print(f"noise of {device}: {share:.4g} nA")
@@ -79,7 +87,7 @@ def noise(arguments):
         print(f"noise of {device}: negative in the kit model, counted as zero")
     if result.switch_corrected:
         print(
-            f"noise of {arguments.switch}: {result.switch_reported_na:.4g} nA in the kit model, "
+            f"noise of {label}: {result.switch_reported_na:.4g} nA in the kit model, "
             "replaced by 4kT/ron"
         )
     return {
@@ -167,7 +175,10 @@ def parser():
     spectrum = commands.add_parser("noise", help="input noise integrated over the band")
     spectrum.add_argument("--raw", required=True)
     spectrum.add_argument("--switch-raw")
-    spectrum.add_argument("--switch", help="instance path of the selected series switch")
+    spectrum.add_argument("--switch", help="instance path of the selected series switch, or of its block with --switch-cell")
+    spectrum.add_argument("--switch-cell", help="subcircuit whose devices between the --between nets are the switch")
+    spectrum.add_argument("--between", nargs=2, default=("ele0", "tia_in"), help="the switch's nets in that subcircuit")
+    spectrum.add_argument("--cells", default="cells.spice", help="the run's cells, schematic or extracted")
     spectrum.add_argument("--node", default="v(xdut.tia_in)", help="switch terminal on the amplifier side")
     spectrum.add_argument("--temp", type=float, help="degrees C, else SIGNOFF_TEMP")
     spectrum.set_defaults(measure=noise)
@@ -202,7 +213,7 @@ def main(argv=None):
         for name, value in figures:
             if not math.isfinite(value):
                 raise PostError(f"{name} came out as {value}")
-    except (RawFileError, PostError, ValueError) as error:
+    except (RawFileError, PostError, ExtractionError, ValueError, OSError) as error:
         print(f"spurfree.post {arguments.command}: {error}", file=sys.stderr)
         return 1
 

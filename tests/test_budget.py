@@ -108,3 +108,32 @@ def test_switch_thermal_power():
     assert doubled == pytest.approx(4 * power, rel=1e-9)
     with pytest.raises(NoiseError):
         switch_thermal_power(frequency, frequency, transfer, 0.0, 27.0)
+
+
+def finger_plot(first, second):
+    # a drawn switch: two fingers named as extraction names them
+    extra = {}
+    for name, power in (("x7", first), ("x8", second)):
+        vector = f"onoise.m.xdut.xsel.{name}.msky130_fd_pr__nfet_g5v0d10v5"
+        extra[vector] = np.full(61, power)
+        extra[vector + ".id"] = np.full(61, power)
+    return noise_plot(1e-18, extra=extra)
+
+
+def test_fingers_are_summed_before_the_negative_test():
+    # one finger negative, the pair positive and above thermal: kept, not dropped
+    result = budget(finger_plot(-0.5e-18, 3e-18), ["xdut.xsel.x7", "xdut.xsel.x8"], np.full(61, 1e-18))
+    assert not result.switch_corrected
+    assert result.dropped == ()
+    assert result.switch_used_na == pytest.approx(band_na(2.5e-18), rel=1e-6)
+
+
+def test_fingers_below_thermal_are_replaced_together():
+    result = budget(finger_plot(-2e-18, 1e-18), ["xdut.xsel.x7", "xdut.xsel.x8"], np.full(61, 3e-18))
+    assert result.switch_corrected
+    assert result.switch_used_na == pytest.approx(band_na(3e-18), rel=1e-6)
+
+
+def test_missing_finger_fails():
+    with pytest.raises(NoiseError, match="xdut.xsel.x9"):
+        budget(finger_plot(1e-18, 1e-18), ["xdut.xsel.x7", "xdut.xsel.x9"], np.full(61, 1e-18))

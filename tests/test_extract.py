@@ -140,3 +140,41 @@ def test_buffer_harmonics_are_what_the_core_does_not_explain():
     own = extract.distortion_parameters(flat_two_port(), transient({2: 0.01}, {3: 0.002}, 0.93))
     assert abs(own.buffer[3]) == pytest.approx(0.002, rel=1e-6)
     assert abs(own.buffer[2]) < 1e-9
+
+
+EXTRACTED_SELECT = """* extracted
+.subckt input_select ele0 ele1 tia_in sel pd vdd vss
+X0 tia_in g0 ele0 vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X1 ele0 g0 tia_in vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29
++ w=10 l=0.5
+X2 tia_in g1 ele1 vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X3 ele0 h0 vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+C0 tia_in vss 12f
+.ends
+.subckt bias iref pd vbp vbpc vbb vbn vdd vss
+X0 vbb ig vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+X1 vbb vbb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
+X2 vbb pd_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+X3 vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
+C1 vbb vss 3f
+.ends
+"""
+
+
+def test_switch_fingers_by_terminals():
+    assert extract.switch_devices(EXTRACTED_SELECT, "input_select", "ele0", "tia_in") == ["x0", "x1"]
+    assert extract.switch_devices(EXTRACTED_SELECT, "input_select", "ele1", "tia_in") == ["x2"]
+
+
+def test_no_switch_between_nets_fails():
+    with pytest.raises(extract.ExtractionError, match="no transistor between"):
+        extract.switch_devices(EXTRACTED_SELECT, "input_select", "ele1", "vdd")
+
+
+def test_devices_on_a_net():
+    assert extract.devices_on(EXTRACTED_SELECT, "bias", "vbb") == ["x0", "x1", "x2"]
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(extract.ExtractionError, match="no subcircuit"):
+        extract.devices_on(EXTRACTED_SELECT, "bus_buffer", "vbb")
