@@ -54,15 +54,17 @@ mismatch:
 	done
 	$(PYTHON) -m spurfree.mismatch build/mismatch
 
+DRAWN := input_select tia_core bias bus_buffer out_switch
+
 layout:
-	$(PYTHON) layout/tia_core.py
+	@for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done
 
 extract: layout
-	signoff extract signoff/tia_core.toml
+	@for block in $(DRAWN); do signoff extract signoff/$$block.toml || exit 1; done
 
-# doc/tia_core_layout.png, with the klayout module of the kit's python
+# doc/BLOCK_layout.png, with the klayout module of the kit's python
 picture: layout
-	$(PYTHON_EXE) layout/plot.py
+	@for block in $(DRAWN); do $(PYTHON_EXE) layout/plot.py $$block || exit 1; done
 
 # the model bench at each corner, in parallel, then the long records of each model
 model:

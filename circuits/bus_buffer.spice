@@ -12,6 +12,7 @@ XMBS out vbbf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2400 l=1 nf=240 ad=348 as=3
 * about 24 pf holds vbbf against the 0.6 pf cgd of mbs, which otherwise moves the
 * source current with the bus and sets the buffer's hd2; corner about 0.3 mhz
 XRB vbb vbbf vss sky130_fd_pr__res_high_po_0p69 l=25
-XCB vdd vbbf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=4 nf=40 ad=290 as=290 pd=2000 ps=2000
+* 25 um fingers in two rows
+XCB vdd vbbf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=4 nf=80 ad=290 as=304.5 pd=2023.2 ps=2124.36
 
 .ends bus_buffer

@@ -6,7 +6,8 @@ xbias iref pd vbp vbpc vbb vbn vdd vss bias
 xbuf tia_out buf vbb vdd vss bus_buffer
 xoe buf bus oe pd vdd vss out_switch
 
-* wires between blocks, estimates until the channel is drawn
+* wires between blocks only, estimates until the top level is drawn; the wiring inside
+* each block comes from its extracted layout
 cw_tia_in tia_in vss 60f
 cw_tia_out tia_out vss 60f
 cw_buf buf vss 120f

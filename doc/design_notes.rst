@@ -241,6 +241,27 @@ The first drawing put 500.9 fF of wiring on the MCS drain net. The drain plates 
 
 The plan expected the RF width slip to pass LVS and be caught by zt35 on the extracted core. LVS refuses it instead (``XRF is res_high_po W=1.41 L=3.5 in the schematic and W=0.69 L=3.5 in the layout``), because the kit names each res_high_po width as its own device, and ``signoff extract`` then writes no netlist. The fault is therefore entered in signoff/tia_core.toml as caught by LVS.
 
+Drawn blocks
+------------
+
+input_select, bias, bus_buffer and out_switch are drawn by one gdstk script each in layout/, with the device, tap, via, resistor and MIM helpers of layout/parts.py that tia_core's script uses as well. tia_core's GDS came out identical, polygon for polygon, after those helpers moved. Each block is judged alone by ``signoff run signoff/BLOCK.toml``, which ends SIGNOFF PASS for every block: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match and a row of its own at tt, ss and ff on the extracted block.
+
+============  =============  ==========  ===========================================  ======================  ============
+Block         Size (µm)      Area (µm²)  Own row                                      tt, ss, ff              Limit
+============  =============  ==========  ===========================================  ======================  ============
+input_select  106.7 × 68.1   7,268       on-resistance of the selected series switch  6.12, 6.78, 6.34 Ω      ≤ 10 Ω
+tia_core      158.5 × 166.0  26,321      phase margin of the core's loop              57.6, 58.9, 58.1°       ≥ 45°
+bias          225.3 × 56.6   12,741      current that the vbp mirror sinks            106.4, 105.7, 107.4 µA  80 to 120 µA
+bus_buffer    315.7 × 96.6   30,504      gain at 35 MHz into 3.2 pF                   0.950, 0.951, 0.947     ≥ 0.9
+out_switch    73.5 × 65.3    4,801       on-resistance across the bus range           16.2, 19.4, 15.2 Ω      ≤ 40 Ω
+============  =============  ==========  ===========================================  ======================  ============
+
+The five blocks take 81,635 µm² without the wiring between them. The two series switches and the two shunt switches are mirror images about the tia_in plate, and the extraction gives ele0 and ele1 the same 95.7 fF to tia_in. The bias mirrors XMN0 to XMN3 share one row of 10 µm fingers at l = 1 µm with a dummy at each end, XMN1 centred on the reference, and XMP0 and XMP2 sit in one common-centroid row with dummies. XMP1, one finger of 4 µm, has no common unit with them and sits apart. MBS is one array of 240 parallel fingers. The bias block's own row holds vbp at vdd, because at vdd − 1.2 V the diode XMP0 conducts and takes part of the mirror's current away from the sense source (64.3 µA at tt on the schematic).
+
+Every circuit fault in a drawn block is now one patch of the netlist and the drawing script together, rebuilt with make layout, and each patched block still matches in LVS (checked on a patched copy of each). The series switch of one finger also reads 524, 1477 and 482 Ω in input_select's own row at tt, ss and ff.
+
+One run of ``signoff run signoff/rx.toml`` with all five blocks extracted was stopped before its end. Its ac, noise, isolation and power benches gave zt35 of 60.73, 61.68 and 59.58 dBΩ (0.04 dB below the channel with four schematic blocks), f3db of 95.1, 91.4 and 93.7 MHz, peaking of 0.92, 0.80 and 0.85 dB, noise of 106.4, 98.7 and 124.0 nA and 32.26 mW at tt. The isolation fell from −98.6 to −73.4 dB at tt, through the 95.7 fF of the drawn switches, still 33 dB inside its row. Each transient of the thd bench took more than 15 minutes, against about 2 minutes before, because extraction splits MBS, MBF and the switches into 600 devices of their own, each with its own mismatch draw, and the run shared the machine with a longer mismatch run. CI could not hold the whole channel extracted within its time, so signoff/rx.toml still simulates the four blocks from their schematics, and the item stands in the pending list.
+
 Corners and crossings
 ---------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, a reading of the plan for the drawn core and the model added L7 to L11, and a reading of the drawn core with the thd bench run at three supplies and 40 mismatch samples added L12 to L18 (L17 belongs to drawing the other blocks and is not in this table yet, and L13 is covered so far only for the drawn core). A reviewer who had no part in it worked the follower's isolated p-well through before it was signed off, with ngspice, Magic and KLayout runs of its own, and added L19 to L21. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
+The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, a reading of the plan for the drawn core and the model added L7 to L11, and a reading of the drawn core with the thd bench run at three supplies and 40 mismatch samples added L12 to L18. A reviewer who had no part in it worked the follower's isolated p-well through before it was signed off, with ngspice, Magic and KLayout runs of its own, and added L19 to L21. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +148,9 @@ The plan of the channel was reviewed before design work by reading the requireme
    * - L13
      - Once a block is drawn, a fault patched into its netlist alone makes LVS refuse it, so no circuit fault in a drawn block can be caught.
      - high
-     - A fault in a drawn block is one patch of its netlist and its drawing script together, rebuilt with make layout. The follower header's gate on vss is the first such fault in tia_core.
-     - faults check of signoff/rx.toml, fault follower_header_on
-     - open: caught for tia_core; the faults of input_select, bus_buffer and out_switch wait for those blocks to be drawn
+     - A fault in a drawn block is one patch of its netlist and its drawing script together, rebuilt with make layout: the follower header's gate on vss in tia_core, the series switch of one finger, MBS of one finger and the output switch's PMOS gate on vss. Each patched block still matches in LVS.
+     - faults check of signoff/rx.toml; LVS of each patched block on a copy (design notes)
+     - open: every fault is caught, but the channel still simulates input_select, bus_buffer and out_switch from their schematics
    * - L14
      - At ff the buffer and output switch give −46.3 dBc of HD2 and add nearly in phase with the core's, so −42 dBc cannot come from the core alone.
      - high
@@ -169,6 +169,12 @@ The plan of the channel was reviewed before design work by reading the requireme
      - A series switch opens the pin from the reference diode and a second switch clamps the gate line, and vbn through its filter, to vss. The powerdown bench feeds iref from a PMOS mirror on vdd and counts the pin's current in pd_current.
      - pd_current row at every corner
      - met
+   * - L17
+     - Extraction renames devices and splits fingers, so the noise post's selected switch and the model's buffer bias devices, found by instance name, would be lost or counted finger by finger.
+     - medium
+     - The noise post takes every transistor between ele0 and tia_in in the run's input_select, summed before the negative-power test and the 4kT/ron correction, and the model bench takes the bias block's devices on vbb. The bus_buffer testbench reads its @m vectors only in the schematic configuration of the block testbenches.
+     - noise row and the model's noise at every corner; unit tests of the terminal search
+     - met on the schematic blocks; a stopped run with every block extracted gave 106.4, 98.7 and 124.0 nA
    * - L18
      - benches/core.sp repeats the loop-gain block of benches/ac.sp.
      - low

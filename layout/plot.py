@@ -1,11 +1,13 @@
 import os
+import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-LAYOUT = ROOT / "build" / "layout" / "tia_core.gds"
-IMAGE = ROOT / "doc" / "tia_core_layout.png"
+BLOCK = sys.argv[1] if len(sys.argv) > 1 else "tia_core"
+LAYOUT = ROOT / "build" / "layout" / f"{BLOCK}.gds"
+IMAGE = ROOT / "doc" / f"{BLOCK}_layout.png"
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 WIDTH = 800
 

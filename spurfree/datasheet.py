@@ -522,8 +522,9 @@ def write(arguments):
         "",
         f"   tia_core as drawn by layout/tia_core.py, {number(area, 5)} µm² (make picture).",
         "",
-        "tia_core is the only drawn block. The other blocks, and the wiring between blocks, are schematics "
-        "with estimated junction areas and wire loads.",
+        "input_select, bias, bus_buffer and out_switch are drawn as well and pass DRC, LVS and a row of "
+        "their own alone (``signoff run signoff/BLOCK.toml``), but the channel's rows still simulate them "
+        "from their schematics, with estimated junction areas. The wiring between blocks is estimated.",
         "",
         "Planted faults",
         "==============",

@@ -48,11 +48,22 @@ The figures below come from `signoff run signoff/rx.toml` with tia_core drawn an
 
 The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 19 devices and 8 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (57.6, 58.9 and 58.1 degrees at tt, ss and ff, at least 45 required). The core measures 158.5 × 166.0 µm (26,321 µm²), with the follower's deep n-well inside that outline.
 
+The other four blocks are drawn as well, and each ends SIGNOFF PASS alone (`signoff run signoff/BLOCK.toml`: zero DRC errors, an LVS match and a row of its own at tt, ss and ff on the extracted block). The channel's rows still simulate them from their schematics, because with all five blocks extracted each THD transient took over 15 minutes, so that item stands in signoff/pending (design notes, Drawn blocks).
+
+| Block | Size (µm) | Area (µm²) | Own row on the extracted block (tt, ss, ff) |
+|---|---|---|---|
+| input_select | 106.7 × 68.1 | 7,268 | selected series switch, 6.12, 6.78, 6.34 Ω (≤ 10) |
+| tia_core | 158.5 × 166.0 | 26,321 | phase margin, 57.6, 58.9, 58.1° (≥ 45) |
+| bias | 225.3 × 56.6 | 12,741 | vbp mirror current, 106.4, 105.7, 107.4 µA (80 to 120) |
+| bus_buffer | 315.7 × 96.6 | 30,504 | gain at 35 MHz into 3.2 pF, 0.950, 0.951, 0.947 (≥ 0.9) |
+| out_switch | 73.5 × 65.3 | 4,801 | on-resistance over the bus range, 16.2, 19.4, 15.2 Ω (≤ 40) |
+| sum | | 81,635 | without the wiring between blocks |
+
 The loop gain at low frequency (A0) is 46, 53 and 37 at tt, ss and ff, with a phase margin of 57, 58 and 58 degrees at a crossover of 62 to 64 MHz (ac bench, extracted core). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
 
 The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.24 to 0.25 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
 
-The worst THD over corners is −41.5 dBc (ss) and over the locked mismatch samples −41.1 dBc, and 40 samples at ss and at ff (`make mismatch`) give −40.2 dBc at worst. The design's own target of −42 dBc at every corner is missed by 0.5 dB at ss and 0.3 dB at ff after five recorded attempts, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending with the drawing of the other blocks, which is not done yet, and doc/design_notes.rst records the attempts. The buffer and output switch give −55 dBc of HD2 or better in place at every corner. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the extracted core, and every row holds there (design notes).
+The worst THD over corners is −41.5 dBc (ss) and over the locked mismatch samples −41.1 dBc, and 40 samples at ss and at ff (`make mismatch`) give −40.2 dBc at worst. The design's own target of −42 dBc at every corner is missed by 0.5 dB at ss and 0.3 dB at ff after five recorded attempts, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending with the channel on its extracted blocks, which is not done yet, and doc/design_notes.rst records the attempts. The buffer and output switch give −55 dBc of HD2 or better in place at every corner. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the extracted core, and every row holds there (design notes).
 
 ## Use
 
@@ -63,13 +74,18 @@ make tia CORNER=ss TEMP=0    # ac, noise and a 35 MHz transient of the whole cha
 make test                    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test`, `make model` and `make mismatch`, writes doc/datasheet.rst and its plots from those runs. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws tia_core into build/layout/tia_core.gds, `make extract` checks and extracts it through signoff, and `make picture` redraws doc/tia_core_layout.png. `make mismatch` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff (build/mismatch), outside CI. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
+`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test`, `make model` and `make mismatch`, writes doc/datasheet.rst and its plots from those runs. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws the five blocks into build/layout/BLOCK.gds, `make extract` checks and extracts each through signoff, and `make picture` redraws doc/BLOCK_layout.png for each. `make mismatch` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff (build/mismatch), outside CI. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
 
-The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout picture doc/tia_core_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run installs the Python packages into a virtual environment, rebuilds the device tables and sizes, draws the core and runs `make test`.
+The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout pictures doc/BLOCK_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run installs the Python packages into a virtual environment, rebuilds the device tables and sizes, draws the five blocks and runs `make test`.
 
 The channel holds no clocked or synthesised logic: sel, oe and pd are static pins, decoded by inverters and NOR gates inside input_select, out_switch and bias. The logic parts of the sign-off check (self-checking bench, reset test in Icarus, OpenROAD flow and logic fault) therefore do not apply.
 
 ![tia_core layout](doc/tia_core_layout.png)
+
+![input_select layout](doc/input_select_layout.png)
+![bias layout](doc/bias_layout.png)
+![bus_buffer layout](doc/bus_buffer_layout.png)
+![out_switch layout](doc/out_switch_layout.png)
 
 ## Pins
 
@@ -88,12 +104,12 @@ The channel holds no clocked or synthesised logic: sel, oe and pd are static pin
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level rx_channel |
-| benches/ | one ngspice deck a row of the specification, the core's loop bench, the loop-gain block that it shares with the ac bench, and the crossings configuration; benches/blocks/ holds the block testbenches and their configuration, benches/model/ the block decks of the model bench |
+| benches/ | one ngspice deck a row of the specification, the core's loop bench, the loop-gain block that it shares with the ac bench, and the crossings configuration; benches/blocks/ holds the block testbenches and their configuration, benches/model/ the block decks of the model bench, benches/drawn/ the decks of each drawn block's own row |
 | spurfree/ | raw-file reader, harmonic extraction, noise integration and the noise budget, run as the benches' post scripts; the channel's model, its bench, its long records and the datasheet generator |
 | gmid/ | device sweeps and the sizing script |
-| layout/ | the gdstk script that draws tia_core, and its plot script |
-| signoff/ | the sign-off configurations of the channel (rx) and of the drawn core (tia_core), the locked limits and the pending list |
-| doc/ | datasheet and its plots (generated), design review, design notes, the generated sizing table and the layout picture |
+| layout/ | one gdstk script a block, the device, tap, via, resistor and MIM helpers that they share (parts.py), and the plot script |
+| signoff/ | the sign-off configurations of the channel (rx) and of each drawn block, the locked limits and the pending list |
+| doc/ | datasheet and its plots (generated), design review, design notes, the generated sizing table and a layout picture of each block |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 
 The reference for the channel is X. Huang, H.-K. Cha, D. Zhao, B. Guo, M. Je and H. Yu, "Transimpedance Amplifier for Integrated 3D Ultrasound Biomicroscope Applications", International Journal of Electrical, Electronic and Communication Sciences, vol. 6, no. 9, 2012, sections II and III.
