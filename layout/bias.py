@@ -19,6 +19,7 @@ from parts import (
     stack,
     tied_resistor,
     to_origin,
+    write,
 )
 
 # finger width, length and fingers, as in circuits/bias.spice
@@ -280,10 +281,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = draw()
-    library.add(top, *top.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{OUTPUT}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write(draw(), OUTPUT)

@@ -2,7 +2,20 @@ from pathlib import Path
 
 import gdstk
 
-from parts import HEAD, SPINE, SIDE, box, finger_array, label, place, stack, tie, tied_resistor, via_pad
+from parts import (
+    HEAD,
+    SIDE,
+    SPINE,
+    box,
+    finger_array,
+    label,
+    place,
+    stack,
+    tie,
+    tied_resistor,
+    via_pad,
+    write,
+)
 
 # finger width, length and fingers, as in circuits/bus_buffer.spice
 MBF = (10, 0.5, 200)
@@ -78,10 +91,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = draw()
-    library.add(top, *top.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{OUTPUT}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write(draw(), OUTPUT)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import SPINE, box, finger_array, label, place, snap, stack
+from parts import SPINE, box, finger_array, label, place, snap, stack, write
 
 # finger width, length and fingers, as in circuits/input_select.spice
 MS0 = (10, 0.5, 56)
@@ -214,10 +214,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = draw()
-    library.add(top, *top.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{OUTPUT}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write(draw(), OUTPUT)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import LAYERS, SPINE, STRIP, STRIP_M1, box, finger_array, label, place, stack
+from parts import LAYERS, SPINE, STRIP, STRIP_M1, box, finger_array, label, place, stack, write
 
 # finger width, length and fingers, as in circuits/out_switch.spice
 XMTP = (10, 0.5, 80)
@@ -197,10 +197,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = draw()
-    library.add(top, *top.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{OUTPUT}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write(draw(), OUTPUT)

@@ -312,3 +312,12 @@ def tied_resistor(top, name, size, x, y):
     via_pad(top, x - 1.5, bar[1] + 0.16)
     box(top, "met2", x - 1.66, bar[1], bar[0] + 0.1, bar[3])
     return resistor_pins
+
+
+def write(top, output):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(output)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{output}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
