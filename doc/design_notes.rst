@@ -196,7 +196,7 @@ zt35       ss      61.70 dBΩ            0.09    61.52 to 61.86
 zt35       ff      59.61 dBΩ            0.09    59.43 to 59.77
 =========  ======  ===================  ======  ===================  ===================
 
-After the power-down devices (``make mismatch`` on a clean clone of 054c94c) the same run gave −41.22 dBc mean, σ 0.51 dB and −40.04 dBc at worst (sample 26) at ss, −41.73 dBc mean and −41.23 dBc at worst (sample 1) at ff, and zt35 from 61.44 to 61.98 dBΩ at ss and from 59.35 to 59.88 dBΩ at ff. The worst THD sample is still 1.0 dB inside −39 dBc. Extraction numbers the core's fingers anew when devices are added, so each seed now draws a different mismatch, and the samples are not the same circuits as in the table above.
+After the power-down devices (``make mismatch`` on a clean clone of 054c94c) the same run gave −41.22 dBc mean, σ 0.51 dB and −40.04 dBc at worst (sample 26) at ss, −41.73 dBc mean and −41.23 dBc at worst (sample 1) at ff, and zt35 from 61.44 to 61.98 dBΩ at ss and from 59.35 to 59.88 dBΩ at ff. The worst THD sample is still 1.0 dB inside −39 dBc. The extracted core gained devices, so a sample of the same seed need not draw the same mismatch as in the table above.
 
 Before attempts 20 to 24 the same run at ss gave a mean of −38.75 dBc, σ 0.80 dB and −36.68 dBc for sample 27. The spread at ss has nearly halved with the headroom, and the worst sample is 1.2 dB inside the −39 dBc that the design set itself.
 
