@@ -42,6 +42,8 @@ The first thd bench never finished. Each ngspice analysis opens a new plot, so t
 
 ngspice writes no raw file and still exits 0 when ``write`` names a plot that does not exist, and an ascii number cut short still parses. Fix: every post script fails on a missing file, and the raw reader treats a line without its newline as truncation.
 
+The datasheet generator read the commit after it had written its plots, so every datasheet named its runs as those of a commit "with uncommitted changes". Fix: it reads the commit before it writes anything.
+
 After the follower change the ac bench printed phase margins of 415 to 422 degrees. The continuous phase of the loop gain had passed once round before the crossover, and the margin is taken from it directly. Fix: the ac and core benches subtract 360 degrees from a margin above 180.
 
 The first core deck of the model bench wrote the integrated noise in place of the densities. ngspice numbers its plots by a counter that earlier ac runs had moved on, so ``setplot noise1`` named no plot and the write took the current one, the integrated noise. Fix: the deck selects ``setplot previous`` right after each .noise, which is the density plot, and the bench reads every raw file as one plot of the expected vectors.

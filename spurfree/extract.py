@@ -227,19 +227,9 @@ def devices_on(netlist_text, subcircuit, net):
 
 def feedback_resistor(netlist_text, subcircuit="tia_core"):
     """Instance name of the resistor from out to in inside the core, schematic or extracted."""
-    lines = netlist_text.lower().splitlines()
-    try:
-        start = next(i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{subcircuit}\b", line))
-    except StopIteration:
-        raise ExtractionError(f"the netlist has no subcircuit {subcircuit}") from None
-    found = []
-    for line in lines[start + 1 :]:
-        if line.startswith(".ends"):
-            break
-        fields = line.split()
-        if len(fields) >= 4 and fields[0].startswith("x") and "res_" in line:
-            if {fields[1], fields[2]} == {"in", "out"}:
-                found.append(fields[0])
+    found = [fields[0] for fields in subcircuit_lines(netlist_text, subcircuit)
+             if len(fields) >= 4 and fields[0].startswith("x") and any("res_" in field for field in fields)
+             and {fields[1], fields[2]} == {"in", "out"}]
     if len(found) != 1:
         raise ExtractionError(f"expected one resistor from out to in in {subcircuit}, found {found}")
     return found[0]
@@ -263,7 +253,7 @@ def noise_parameters(two_port, noise_out, noise_bus, resistor, temperature_c, lo
     amplifier = sum(
         max(at(noise_frequency, power, F0_HZ), 0.0)
         for name, power in shares_out.items()
-        if name != rf_name and not name.startswith(("xbuf.", "xoe."))
+        if name != rf_name and not name.startswith(BUFFER_BLOCKS)
     )
     buffer_names = [name for name in shares_bus
                     if name.startswith(BUFFER_BLOCKS) or name in set(bias_devices)]
