@@ -59,8 +59,13 @@ DRAWN := input_select tia_core bias bus_buffer out_switch
 layout:
 	@for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done
 
+# magic's netlist of each block, and a copy with its parallel fingers merged for the channel
 extract: layout
-	@for block in $(DRAWN); do signoff extract signoff/$$block.toml || exit 1; done
+	@for block in $(DRAWN); do \
+	  signoff extract signoff/$$block.toml || exit 1; \
+	  $(PYTHON) -m spurfree.merge build/extracted/$$block.spice --layout build/layout/$$block.gds \
+	    --out build/extracted/$$block.merged.spice || exit 1; \
+	done
 
 # doc/BLOCK_layout.png, with the klayout module of the kit's python
 picture: layout
