@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, a reading of the plan for the drawn core and the model added L7 to L11, and a reading of the drawn core with the thd bench run at three supplies and 40 mismatch samples added L12 to L18. A reviewer who had no part in it worked the follower's isolated p-well through before it was signed off, with ngspice, Magic and KLayout runs of its own, and added L19 to L21. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
+The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, a reading of the plan for the drawn core and the model added L7 to L11, and a reading of the drawn core with the thd bench run at three supplies and 40 mismatch samples added L12 to L18. A reviewer who had no part in it worked the follower's isolated p-well through before it was signed off, with ngspice, Magic and KLayout runs of its own, and added W1 to W3. A reading of the drawn blocks, with the channel run on all five extracted blocks and the harmonics traced node by node, added L19 to L25. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
 
 .. list-table::
    :header-rows: 1
@@ -181,21 +181,63 @@ The plan of the channel was reviewed before design work by reading the requireme
      - Both decks include one block, benches/loop_gain.inc, with their own probe nodes.
      - ac bench and the core's own row
      - met
-   * - L19
+   * - W1
      - The kit's p-well to deep n-well diode cannot stand in a transient: its series resistance scales to about 0.4 pΩ, it passes tens of µA under reverse bias, and on tia_out it puts THD at −31 dBc at ss.
      - medium
      - The junction is a linear 0.2 pF estimate in rx_channel on top of Magic's 120 aF/µm² overlap. A copy of the diode without its series resistance, on the extracted core, cost at most 0.2 dB of THD.
      - thd and ac rows with the estimate in place
      - met
-   * - L20
+   * - W2
      - The follower's body on out and its longer channel only work together. The long channel with the body on vss gives −33.8 dBc at ss, and the short one with the body on out −36.6 dBc at ff, so a layout that loses the deep n-well or ties the p-well taps to vss fails THD.
      - medium
      - Both landed in one change of the netlist and the drawing. LVS compares the body terminal, which the extraction gives as out for all 24 fingers.
      - LVS of tia_core; thd at ss and ff
      - met
-   * - L21
+   * - W3
      - The first comments on the follower claimed that its longer channel kept the drain level and that the well put 0.6 pF on out. The drain fell by 33 to 84 mV at l = 1.5 µm, and the well gives 0.26 to 0.41 pF.
      - low
      - The comments give the measured effect, and the drain level is set by the length chosen at 1.8 µm.
      - operating point of d in the thd copies (design notes)
      - met
+   * - L19
+     - A fault in a drawn block rebuilt with make layout alone would be simulated on the merged extraction left from before the patch, which either no longer matches the patched schematic (no run, so no catch) or still matches and hides the slip.
+     - high
+     - Every fault in a drawn block of signoff/rx.toml rebuilds with make layout extract, and the merge refuses an extraction older than its GDS. The core's RF fault stays on make layout, because LVS of signoff/tia_core.toml catches it before anything is simulated.
+     - faults check of signoff/rx.toml; unit test of the merge on an out-of-date extraction
+     - STATE_L19
+   * - L20
+     - Listing rx_channel in signoff/rx.toml would hide the leaf extractions that the model bench reads, or label the table schematic again.
+     - high
+     - signoff/rx.toml lists the five leaf blocks, each with its merged extraction, for every row and for the model bench. The drawn channel is not assembled yet and stays in the pending list.
+     - rx table with no schematic label; model bench at every corner
+     - STATE_L20
+   * - L21
+     - A top-level wiring fault of the bus across tia_in would move no row, because the bus follows tia_out and adds to CF, and tens of femtofarads move zt35 by less than 0.01 dB.
+     - medium
+     - No top-level layout fault is planted. The layout faults are those of the blocks: RF at half width in tia_core (LVS) and FAULT_NAME (a channel row).
+     - faults checks of signoff/rx.toml and signoff/tia_core.toml
+     - STATE_L21
+   * - L22
+     - A narrower MLC at a higher current density raises its V_DSAT by about 35 mV at ss, about 2 dB of THD, and saves at most 0.06 pF on the drain.
+     - medium
+     - MLC is not a lever, and every device lever states its headroom cost at ss before it is built.
+     - thd row at ss and make mismatch for each attempt
+     - open: no THD attempt has been made on the extracted blocks yet
+   * - L23
+     - With all five blocks extracted, Magic's 1,190 fingers each with its own mismatch draw made one thd transient run past ten minutes, beyond the time of CI.
+     - high
+     - make extract writes a merged copy of each extraction (spurfree.merge): parallel fingers with the same nets, model and length become one device with w, the junctions and nf summed, so the kit's mismatch keeps the spread of the summed fingers. signoff/rx.toml simulates these.
+     - rx table on the extracted blocks; unit tests of the merge
+     - STATE_L23
+   * - L24
+     - The model bench puts the buffer's and output switch's HD2 about 10 dB below the in-place trace, so the model's THD agrees with the transistors only through errors that cancel.
+     - high
+     - A harmonic trace of the channel as product code, and the model's buffer distortion taken from it or from a bench within 2 dB of it.
+     - the trace at tt, ss and ff; the model bench's buffer figure against it
+     - open: the trace is not built yet, so the model's THD stays a stretch row that is missed (thd_model_stretch)
+   * - L25
+     - The MCS drain's capacitance is no lever for THD: 219 fF less moved it by +0.3, 0.0 and +0.3 dB, because the loop gain at 70 MHz stays near unity.
+     - high
+     - The levers are ordered by measured worth: headroom at ss, the buffer's output node, the core's own HD2. The drain wiring is struck.
+     - each attempt recorded with its trace at tt, ss and ff
+     - open: no attempt on the extracted blocks yet (pending thd_margin)

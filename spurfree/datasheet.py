@@ -19,6 +19,7 @@ from .worst import extremes, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
+DRAWN = ("input_select", "tia_core", "bias", "bus_buffer", "out_switch")
 GENERATOR = "python3 -m spurfree.datasheet (make datasheet)"
 
 
@@ -135,7 +136,7 @@ def description(row):
 
 
 def source(row):
-    return "model" if row["figure"].startswith("model.") else "transistors, extracted core"
+    return "model" if row["figure"].startswith("model.") else "transistors, extracted blocks"
 
 
 # text
@@ -182,7 +183,7 @@ def plot_transimpedance(models, runs, path):
         measured = np.real(plot["frequency"])
         keep = (measured >= 1e6) & (measured <= 1e9)
         axes.semilogx(measured[keep], 20 * np.log10(np.abs(plot["v(bus)"][keep])), color=color,
-                      label=f"{corner}, extracted core")
+                      label=f"{corner}, extracted blocks")
         axes.semilogx(frequency, equations.transimpedance_db(models[corner], frequency), "--",
                       color=color, label=f"{corner}, model")
     axes.axvspan(*BAND_HZ, color="0.9", zorder=0)
@@ -300,7 +301,7 @@ def write(arguments):
     rows = specification(config)
     measured = values(run / "spec" / "values.csv")
     verdict = report(run / "report.json")
-    core = report(Path(arguments.core) / "report.json")
+    blocks = {block: report(Path(arguments.blocks) / block / "report.json") for block in DRAWN}
     records_path = folder / "records.json"
     if not records_path.is_file():
         raise DatasheetError(f"{records_path} is missing; run make model first")
@@ -391,14 +392,25 @@ def write(arguments):
                                 f"{number(result['greatest'])}", worst_text))
 
     faults = []
-    for name, check in (("rx", verdict), ("tia_core", core)):
-        for item in check["checks"]["faults"]["items"]:
+    for name, check in (("rx", verdict), *blocks.items()):
+        for item in check["checks"].get("faults", {}).get("items", []):
             faults.append((item["name"], f"signoff/{name}.toml", caught_by(item)))
 
     pending = (ROOT / "signoff" / "pending").read_text().splitlines()
-    area = core["figures"].get("tia_core.area_um2")
-    if area is None:
-        raise DatasheetError("the tia_core run has no area figure")
+    areas = {}
+    for block, found in blocks.items():
+        areas[block] = found["figures"].get(f"{block}.area_um2")
+        if areas[block] is None:
+            raise DatasheetError(f"the {block} run has no area figure")
+    layout = []
+    for block in DRAWN:
+        layout += [
+            f".. figure:: {block}_layout.png",
+            "",
+            f"   {block} as drawn by layout/{block}.py, {number(areas[block], 5)} µm², "
+            f"SIGNOFF {blocks[block]['verdict']} alone (make picture).",
+            "",
+        ]
 
     sweep_tt = {row["vpp"]: row for row in records["tt"]["sweep"]}
     lines = [
@@ -428,9 +440,9 @@ def write(arguments):
         "=======",
         "",
         f"The table is read from ``signoff run signoff/rx.toml`` ({run}/spec/values.csv) of {made}, whose "
-        f"verdict was SIGNOFF {verdict['verdict']}. Every transistor figure simulates the drawn core "
-        "extracted from its layout, with the other blocks as schematics with estimated junction areas and "
-        "wire loads. The model figures come from the model bench of the same run. The worst value and its "
+        f"verdict was SIGNOFF {verdict['verdict']}. Every transistor figure simulates the five drawn blocks "
+        "extracted from their layout, with the parallel fingers of each extraction merged into one device "
+        "(make extract), and estimated loads for the wires between blocks. The model figures come from the model bench of the same run. The worst value and its "
         "margin are taken over every corner and sample, and a negative margin is a miss.",
         "",
         table(("Row", "Limit", "Worst", "Where", "Margin", "Unit", "Source"), results),
@@ -438,7 +450,7 @@ def write(arguments):
         "A longer mismatch run (make mismatch) takes the thd and ac benches through "
         f"{spread['thd_dbc']['ss']['samples']} fixed-seed samples at ss and at ff "
         f"(``signoff sim signoff/rx.toml BENCH --corner C --samples N``, {arguments.mismatch}) of {made}, "
-        "on the extracted core. CI keeps the locked 8 samples.",
+        "on the extracted blocks. CI keeps the locked 8 samples.",
         "",
         table(("Figure", "Corner", "Samples", "Mean", "σ", "Range", "Worst"), spread_rows),
         "",
@@ -461,9 +473,8 @@ def write(arguments):
         "   Bus and supply current of the powerdown bench at tt, ss and ff, pd high over the shaded span. "
         "The element carries 100 µA at 35 MHz throughout.",
         "",
-        "The drawn core alone is judged by ``signoff run signoff/tia_core.toml`` of the same commit, whose "
-        f"verdict was SIGNOFF {core['verdict']}: zero DRC errors, an LVS match and the phase margin of the "
-        "core's loop with its element, switch and buffer.",
+        "Each drawn block is also judged alone by ``signoff run signoff/BLOCK.toml`` of the same commit: "
+        "zero DRC errors, an LVS match and a row of its own on the extracted block (Layout).",
         "",
         "Model",
         "=====",
@@ -496,7 +507,7 @@ def write(arguments):
         ".. figure:: transimpedance.png",
         "",
         "   Transimpedance from ele0 to the bus at tt, ss and ff: the channel's ac run on the extracted "
-        "core (solid) and the model (dashed). The band is shaded.",
+        "blocks (solid) and the model (dashed). The band is shaded.",
         "",
         ".. figure:: input_noise.png",
         "",
@@ -518,14 +529,12 @@ def write(arguments):
         "Layout",
         "======",
         "",
-        ".. figure:: tia_core_layout.png",
+        "Every block is drawn by a gdstk script of its own and judged alone by "
+        "``signoff run signoff/BLOCK.toml``, whose areas and verdicts are those below. The five take "
+        f"{number(sum(areas.values()), 5)} µm² without the wiring between them, which is estimated until "
+        "the channel is drawn as one cell.",
         "",
-        f"   tia_core as drawn by layout/tia_core.py, {number(area, 5)} µm² (make picture).",
-        "",
-        "input_select, bias, bus_buffer and out_switch are drawn as well and pass DRC, LVS and a row of "
-        "their own alone (``signoff run signoff/BLOCK.toml``), but the channel's rows still simulate them "
-        "from their schematics, with estimated junction areas. The wiring between blocks is estimated.",
-        "",
+        *layout,
         "Planted faults",
         "==============",
         "",
@@ -555,7 +564,7 @@ def write(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m spurfree.datasheet")
     parser.add_argument("--run", default="build/signoff/rx", help="folder of signoff run signoff/rx.toml")
-    parser.add_argument("--core", default="build/signoff/tia_core", help="folder of the core's run")
+    parser.add_argument("--blocks", default="build/signoff", help="folder of each drawn block's signoff run")
     parser.add_argument("--model", default="build/model", help="folder of make model")
     parser.add_argument("--mismatch", default="build/mismatch", help="folder of make mismatch")
     parser.add_argument("--doc", default="doc")
