@@ -45,7 +45,8 @@ XMSK out vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=40 ad=290 as=290
 
 * feedback
 * one straight body, 1.09 kohm with its heads, zt35 of 60.5 dbohm at tt
-* cf with the cgd of mcs damps the loop, peaking below 0.1 db at every corner
+* cf with the cgd of mcs damps the loop: 57 degrees of margin, peaking at most 0.93 db
+* at the three corners with all five blocks extracted, against 1.5 db allowed
 XRF out in vss sky130_fd_pr__res_high_po_1p41 l=3.5
 XCF out in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

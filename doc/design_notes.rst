@@ -266,6 +266,10 @@ Every circuit fault in a drawn block is now one patch of the netlist and the dra
 
 One run of ``signoff run signoff/rx.toml`` with all five blocks extracted was stopped before its end. Its ac, noise, isolation and power benches gave zt35 of 60.73, 61.68 and 59.58 dBΩ (0.04 dB below the channel with four schematic blocks), f3db of 95.1, 91.4 and 93.7 MHz, peaking of 0.92, 0.80 and 0.85 dB, noise of 106.4, 98.7 and 124.0 nA and 32.26 mW at tt. The isolation fell from −98.6 to −73.4 dB at tt, through the 95.7 fF of the drawn switches, still 33 dB inside its row. Each transient of the thd bench took more than 15 minutes, against about 2 minutes before, because extraction splits MBS, MBF and the switches into 600 devices of their own, each with its own mismatch draw, and the run shared the machine with a longer mismatch run. CI could not hold the whole channel extracted within its time, so signoff/rx.toml still simulates the four blocks from their schematics, and the item stands in the pending list.
 
+Cause: Magic writes every finger as a device of its own, about 1,190 in the five blocks (MBS alone has 240 and MBF 200), and the channel's transient slows with the device count. Fix: ``make extract`` merges the parallel fingers of each extracted netlist (spurfree/merge.py) into one device per drain, gate, source, body, model and length, with w, ad, as, pd and ps summed and nf the finger count, and keeps every capacitor. Each finger is first turned so that its drain is the net the others call drain, because Magic writes neighbouring fingers in opposite directions. The kit's mismatch scales with the total width, so a merged device keeps the statistics of its fingers, which Magic's own ``ext2spice merge`` (``M=N``) does not. signoff/rx.toml now simulates the merged netlists of all five blocks. One thd transient at tt took 35 s (``signoff sim signoff/rx.toml thd --corner tt``) and gave −43.18 dBc, HD2 −44.39 dBc, HD3 −49.32 dBc and 1.003 Vpp, with −42.68 dBc the worst of its 8 mismatch samples.
+
+A wiring slip in a drawn block keeps LVS matched, so it needs a channel row to catch it. The planted case drain_plate_over_vdd carries d, the MCS drain, up from its strap as a wide met3 plate over the vdd sheet and the MOS capacitors of tia_core. Its extraction gives d 651 fF to vdd against 12.7 fF, 248 fF to dl against 118.5 fF and 114 fF to vss against 87.1 fF, about 0.8 pF more in all. The drain pole falls, and at tt the phase margin falls from 56.5 to 48.5 degrees and the peaking rises from 0.93 to 2.03 dB, so the peaking row catches it (ac bench, ``signoff sim`` on a patched copy). A plate of half that area, over the vdd sheet alone, gave 1.53 dB, too close to the row to serve.
+
 Corners and crossings
 ---------------------
 
@@ -334,3 +338,20 @@ ff, 3.465 V, 0 °C, passives high       61.90     94.3       0.94       56.3  56
 =====================================  ========  =========  =========  ====  ======  ========  =========
 
 Every row holds. The function bench gave both selections within 0.05 dB of the zt35 above and at most 9.7 nA into the bus with oe low (sf at 85 °C). The least bandwidth is still at ss and 85 °C (77.3 MHz), the least THD is at ss, 85 °C with the passives low (−40.8 dBc), and the highest peaking, 1.07 dB at ff and 0 °C, leaves 0.43 dB to the row. zt35 reaches 61.93 dBΩ at ss and 85 °C, 0.57 dB inside its limit.
+
+With all five blocks extracted and their fingers merged, ``make crossings`` ran the four benches once more (14 min 26 s on one core).
+
+=====================================  ========  =========  =========  ====  ======  ========  =========
+Crossing, all five blocks extracted    zt35      f3db       peaking    A0    PM      THD       noise
+                                       (dBΩ)     (MHz)      (dB)             (°)     (dBc)     (nA)
+=====================================  ========  =========  =========  ====  ======  ========  =========
+ss, 3.135 V, 85 °C                     61.91     77.3       0.59       44.0  59.9    −40.8     129.1
+ff, 3.465 V, 0 °C                      59.29     109.7      1.10       45.0  54.9    −42.9     99.9
+ff, 3.135 V, 85 °C                     59.48     89.8       0.66       36.2  58.8    −41.7     128.7
+sf, 3.135 V, 85 °C                     60.89     84.5       0.73       40.4  58.3    −40.7     127.5
+fs, 3.465 V, 0 °C                      60.66     100.3      1.02       50.3  55.7    −44.3     100.7
+ss, 3.135 V, 85 °C, passives low       59.31     88.4       0.55       35.1  59.8    −40.3     129.9
+ff, 3.465 V, 0 °C, passives high       61.88     94.2       0.98       56.3  56.2    −42.2     99.5
+=====================================  ========  =========  =========  ====  ======  ========  =========
+
+Every row holds. Against the table above, where only the core was extracted, the drawn switches, bias and buffer cost 0.2 to 1.2 dB of THD, add 3.0 to 3.4 nA of noise and take 0.5 to 0.6 degrees of phase margin. The function bench gave both selections within 0.1 dB of the zt35 above and at most 10.8 nA into the bus with oe low (sf at 85 °C). The least bandwidth is still at ss and 85 °C (77.3 MHz), the least THD is at ss, 85 °C with the passives low (−40.3 dBc), and the highest peaking, 1.10 dB at ff and 0 °C, leaves 0.40 dB to the row. zt35 reaches 61.91 dBΩ at ss and 85 °C, 0.59 dB inside its limit.
