@@ -262,11 +262,11 @@ out_switch    73.5 × 65.3    4,801       on-resistance across the bus range    
 
 The five blocks take 81,635 µm² without the wiring between them. The two series switches and the two shunt switches are mirror images about the tia_in plate, and the extraction gives ele0 and ele1 the same 95.7 fF to tia_in. The bias mirrors XMN0 to XMN3 share one row of 10 µm fingers at l = 1 µm with a dummy at each end, XMN1 centred on the reference, and XMP0 and XMP2 sit in one common-centroid row with dummies. XMP1, one finger of 4 µm, has no common unit with them and sits apart. MBS is one array of 240 parallel fingers. The bias block's own row holds vbp at vdd, because at vdd − 1.2 V the diode XMP0 conducts and takes part of the mirror's current away from the sense source (64.3 µA at tt on the schematic).
 
-Every circuit fault in a drawn block is now one patch of the netlist and the drawing script together, rebuilt with make layout, and each patched block still matches in LVS (checked on a patched copy of each). The series switch of one finger also reads 524, 1477 and 482 Ω in input_select's own row at tt, ss and ff.
+Every circuit fault in a drawn block is now one patch of the netlist and the drawing script together, rebuilt with make layout extract, and each patched block still matches in LVS (checked on a patched copy of each). The series switch of one finger also reads 524, 1477 and 482 Ω in input_select's own row at tt, ss and ff.
 
 One run of ``signoff run signoff/rx.toml`` with all five blocks extracted was stopped before its end. Its ac, noise, isolation and power benches gave zt35 of 60.73, 61.68 and 59.58 dBΩ (0.04 dB below the channel with four schematic blocks), f3db of 95.1, 91.4 and 93.7 MHz, peaking of 0.92, 0.80 and 0.85 dB, noise of 106.4, 98.7 and 124.0 nA and 32.26 mW at tt. The isolation fell from −98.6 to −73.4 dB at tt, through the 95.7 fF of the drawn switches, still 33 dB inside its row. Each transient of the thd bench took more than 15 minutes, against about 2 minutes before, because extraction splits MBS, MBF and the switches into 600 devices of their own, each with its own mismatch draw, and the run shared the machine with a longer mismatch run. CI could not hold the whole channel extracted within its time, so signoff/rx.toml still simulates the four blocks from their schematics, and the item stands in the pending list.
 
-Cause: Magic writes every finger as a device of its own, about 1,190 in the five blocks (MBS alone has 240 and MBF 200), and the channel's transient slows with the device count. Fix: ``make extract`` merges the parallel fingers of each extracted netlist (spurfree/merge.py) into one device per drain, gate, source, body, model and length, with w, ad, as, pd and ps summed and nf the finger count, and keeps every capacitor. Each finger is first turned so that its drain is the net the others call drain, because Magic writes neighbouring fingers in opposite directions. The kit's mismatch scales with the total width, so a merged device keeps the statistics of its fingers, which Magic's own ``ext2spice merge`` (``M=N``) does not. signoff/rx.toml now simulates the merged netlists of all five blocks. One thd transient at tt took 35 s (``signoff sim signoff/rx.toml thd --corner tt``) and gave −43.18 dBc, HD2 −44.39 dBc, HD3 −49.32 dBc and 1.003 Vpp, with −42.68 dBc the worst of its 8 mismatch samples.
+Cause: Magic writes every finger as a device of its own, about 1,190 in the five blocks (MBS alone has 240 and MBF 200), and the channel's transient slows with the device count. Fix: ``make extract`` merges the parallel fingers of each extracted netlist (spurfree/merge.py) into one device per drain, gate, source, body, model and length, with w, ad, as, pd and ps summed and nf the finger count, and keeps every capacitor. Each finger is first turned so that its drain is the net the others call drain, because Magic writes neighbouring fingers in opposite directions. The kit's mismatch scales with the total width, so a merged device keeps the statistics of its fingers, which Magic's own ``ext2spice merge`` (``M=N``) does not. signoff/rx.toml now simulates the merged netlists of all five blocks. One thd transient at tt took 35 s (``signoff sim signoff/rx.toml thd --corner tt``) and gave −43.18 dBc, HD2 −44.39 dBc, HD3 −49.32 dBc and 1.003 Vpp, with −42.68 dBc the worst of its 8 mismatch samples. The CI script on a clean clone of 6ed5d97 took 7 min 52 s and ended SIGNOFF PASS for every configuration. Its rx table reads zt35 of 60.74, 61.69 and 59.59 dBΩ, f3db of 94.7, 91.0 and 93.3 MHz, peaking of 0.93, 0.81 and 0.85 dB, THD of −43.2, −41.0 and −40.9 dBc, noise of 109.1, 101.3 and 126.9 nA at tt, ss and ff, and 32.26 mW at tt, every row met on the extracted blocks.
 
 A wiring slip in a drawn block keeps LVS matched, so it needs a channel row to catch it. The planted case drain_plate_over_vdd carries d, the MCS drain, up from its strap as a wide met3 plate over the vdd sheet and the MOS capacitors of tia_core. Its extraction gives d 651 fF to vdd against 12.7 fF, 248 fF to dl against 118.5 fF and 114 fF to vss against 87.1 fF, about 0.8 pF more in all. The drain pole falls, and at tt the phase margin falls from 56.5 to 48.5 degrees and the peaking rises from 0.93 to 2.03 dB, so the peaking row catches it (ac bench, ``signoff sim`` on a patched copy). A plate of half that area, over the vdd sheet alone, gave 1.53 dB, too close to the row to serve.
 

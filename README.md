@@ -20,35 +20,35 @@ pd powers the channel down. Both elements are then held at vss by their shunt sw
 
 ## Results
 
-The figures below come from `signoff run signoff/rx.toml` with tia_core drawn and extracted, and agree with doc/datasheet.rst, which `make datasheet` writes from the same run with the worst value and margin of every row, the model's parameters and the curves: its extracted netlist (build/extracted/tia_core.spice, written by `make extract` or by the run itself) is simulated in place of its schematic, and the other blocks are transistor-level schematics with estimated junction areas. The wires between blocks are estimates in rx_channel, and so is the part of the follower's p-well junction that extraction leaves out. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
+The figures below come from `signoff run signoff/rx.toml` in CI on a clean clone, with all five blocks drawn and extracted, and agree with doc/datasheet.rst, which `make datasheet` writes from the same run with the worst value and margin of every row, the model's parameters and the curves. Each block's extracted netlist, with its parallel fingers merged into one device (build/extracted/BLOCK.merged.spice, written by `make extract`), is simulated in place of its schematic. The wires between blocks are estimates in rx_channel, and so is the part of the follower's p-well junction that extraction leaves out. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.77 | 61.72 | 59.62 | extracted core |
-| Upper −3 dB frequency | ≥ 60 MHz | 94.8 | 91.2 | 93.3 | extracted core |
-| Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 77.3 | | extracted core |
-| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.91 | 0.79 | 0.84 | extracted core |
-| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −44.2 | −41.5 | −41.6 | extracted core |
-| Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.003 | 1.005 | 1.004 | extracted core |
-| Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 106 | 98 | 124 | extracted core |
-| Isolation of the unselected element, worse selection | ≤ −40 dB | −98.6 | −102.4 | −87.9 | extracted core |
-| Supply power, idle | ≤ 40 mW at tt | 32.3 | | | extracted core |
-| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.77 to 60.81 | 61.72 to 61.80 | 59.62 to 59.64 | extracted core |
-| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.49 to 60.92 | 61.44 to 61.87 | 59.35 to 59.78 | extracted core |
-| THD over mismatch | ≤ −36 dBc | −44.5 to −43.9 | −42.2 to −41.1 | −42.0 to −41.2 | extracted core |
-| Bus current with oe low | ≤ 1000 nA | 0.3 | 0.2 | 4.0 | extracted core |
-| Supply and iref current in power-down | ≤ 10 µA | 0.057 | 0.059 | 0.067 | extracted core |
-| Wake-up from power-down | ≤ 5 µs | 2.95 | 3.20 | 2.70 | extracted core |
-| Bus current in power-down | ≤ 1000 nA | 0.03 | 0.005 | 1.3 | extracted core |
-| Model minus transistors, zt35 | −0.5 to 0.5 dB | −0.25 | −0.25 | −0.24 | model |
-| Upper −3 dB frequency of the model | ≥ 60 MHz | 99.1 | 95.2 | 97.7 | model |
-| THD over a long record, stretch | ≤ −46 dBc | −43.2 | −39.1 | −43.2 | model |
-| Dynamic range, stretch | ≥ 66 dB | 69.8 | 69.5 | 69.6 | model |
-| Model minus transistors, THD, stretch | −3 to 3 dB | 1.1 | 2.3 | −1.5 | model |
+| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.74 | 61.69 | 59.59 | extracted blocks |
+| Upper −3 dB frequency | ≥ 60 MHz | 94.7 | 91.0 | 93.3 | extracted blocks |
+| Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 77.3 | | extracted blocks |
+| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.93 | 0.81 | 0.85 | extracted blocks |
+| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −43.2 | −41.0 | −40.9 | extracted blocks |
+| Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.003 | 1.005 | 1.004 | extracted blocks |
+| Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 109 | 101 | 127 | extracted blocks |
+| Isolation of the unselected element, worse selection | ≤ −40 dB | −73.4 | −73.3 | −73.7 | extracted blocks |
+| Supply power, idle | ≤ 40 mW at tt | 32.3 | | | extracted blocks |
+| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.73 to 60.78 | 61.69 to 61.77 | 59.58 to 59.61 | extracted blocks |
+| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.59 to 60.88 | 61.55 to 61.83 | 59.44 to 59.73 | extracted blocks |
+| THD over mismatch | ≤ −36 dBc | −43.5 to −42.7 | −41.6 to −40.4 | −41.2 to −40.4 | extracted blocks |
+| Bus current with oe low | ≤ 1000 nA | 1.4 | 1.5 | 5.0 | extracted blocks |
+| Supply and iref current in power-down | ≤ 10 µA | 0.068 | 0.071 | 0.082 | extracted blocks |
+| Wake-up from power-down | ≤ 5 µs | 3.00 | 3.25 | 2.75 | extracted blocks |
+| Bus current in power-down | ≤ 1000 nA | 5.4 | 5.0 | 5.8 | extracted blocks |
+| Model minus transistors, zt35 | −0.5 to 0.5 dB | −0.26 | −0.27 | −0.26 | model |
+| Upper −3 dB frequency of the model | ≥ 60 MHz | 99.6 | 95.6 | 98.3 | model |
+| THD over a long record, stretch | ≤ −46 dBc | −42.4 | −38.9 | −42.3 | model |
+| Dynamic range, stretch | ≥ 66 dB | 69.6 | 69.3 | 69.4 | model |
+| Model minus transistors, THD, stretch | −3 to 3 dB | 0.8 | 2.2 | −1.4 | model |
 
 The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 19 devices and 8 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (57.6, 58.9 and 58.1 degrees at tt, ss and ff, at least 45 required). The core measures 158.5 × 166.0 µm (26,321 µm²), with the follower's deep n-well inside that outline.
 
-The other four blocks are drawn as well, and each ends SIGNOFF PASS alone (`signoff run signoff/BLOCK.toml`: zero DRC errors, an LVS match and a row of its own at tt, ss and ff on the extracted block). The channel's rows still simulate them from their schematics, because with all five blocks extracted each THD transient took over 15 minutes, so that item stands in signoff/pending (design notes, Drawn blocks).
+The other four blocks are drawn as well, and each ends SIGNOFF PASS alone (`signoff run signoff/BLOCK.toml`: zero DRC errors, an LVS match and a row of its own at tt, ss and ff on the extracted block). Magic writes about 1,190 fingers for the five blocks, so `make extract` merges the parallel fingers of each block, which keeps the mismatch statistics and takes one THD transient of the channel from over ten minutes to about 40 s (design notes, Drawn blocks).
 
 | Block | Size (µm) | Area (µm²) | Own row on the extracted block (tt, ss, ff) |
 |---|---|---|---|
@@ -59,11 +59,11 @@ The other four blocks are drawn as well, and each ends SIGNOFF PASS alone (`sign
 | out_switch | 73.5 × 65.3 | 4,801 | on-resistance over the bus range, 16.2, 19.4, 15.2 Ω (≤ 40) |
 | sum | | 81,635 | without the wiring between blocks |
 
-The loop gain at low frequency (A0) is 46, 53 and 37 at tt, ss and ff, with a phase margin of 57, 58 and 58 degrees at a crossover of 62 to 64 MHz (ac bench, extracted core). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
+The loop gain at low frequency (A0) is 46, 53 and 37 at tt, ss and ff, with a phase margin of 56.5, 57.9 and 57.0 degrees at a crossover of 61 to 64 MHz (ac bench, extracted blocks). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
 
 The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.24 to 0.25 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
 
-The worst THD over corners is −41.5 dBc (ss) and over the locked mismatch samples −41.1 dBc, and 40 samples at ss and at ff (`make mismatch` of 054c94c) give −40.0 dBc at worst. The design's own target of −42 dBc at every corner is missed by 0.5 dB at ss and 0.3 dB at ff after five recorded attempts, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending with the channel on its extracted blocks, which is not done yet, and doc/design_notes.rst records the attempts. The buffer and output switch give −55 dBc of HD2 or better in place at every corner. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the extracted core, and every row holds there (design notes).
+The worst THD over corners is −40.9 dBc (ff) and over the locked mismatch samples −40.4 dBc. The design's own target of −42 dBc at every corner is missed by 1.0 dB at ss and 1.1 dB at ff after five recorded attempts, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and doc/design_notes.rst records the attempts. The buffer and output switch give −55 dBc of HD2 or better in place at every corner. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there (design notes).
 
 ## Use
 
