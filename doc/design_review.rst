@@ -144,7 +144,7 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - The follower's body on its source lowers the drain swing, vbn is held against the sink's Cgd, and the follower's length sets the drain level between the ss and ff ends (design notes, THD margin at every corner).
      - make mismatch, 40 samples at ss and ff; thd and thd_mismatch rows
-     - met: worst −40.19 dBc at ss (sample 27) over 40 samples, −40.8 dBc over the locked 8; nominal −42 dBc not reached (thd_margin)
+     - met: worst −40.07 dBc at ss (sample 31) over 40 samples and −40.4 dBc over the locked 8, with all five blocks extracted (make mismatch and CI of 6ed5d97); nominal −42 dBc not reached (thd_margin)
    * - L13
      - Once a block is drawn, a fault patched into its netlist alone makes LVS refuse it, so no circuit fault in a drawn block can be caught.
      - high

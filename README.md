@@ -63,7 +63,7 @@ The loop gain at low frequency (A0) is 46, 53 and 37 at tt, ss and ff, with a ph
 
 The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.24 to 0.25 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
 
-The worst THD over corners is −40.9 dBc (ff) and over the locked mismatch samples −40.4 dBc. The design's own target of −42 dBc at every corner is missed by 1.0 dB at ss and 1.1 dB at ff after five recorded attempts, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and doc/design_notes.rst records the attempts. The buffer and output switch give −55 dBc of HD2 or better in place at every corner. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there (design notes).
+The worst THD over corners is −40.9 dBc (ff) and over the locked mismatch samples −40.4 dBc. 40 samples at ss and at ff (`make mismatch` of 6ed5d97) give −40.1 dBc at worst (ss, sample 31). The design's own target of −42 dBc at every corner is missed by 1.0 dB at ss and 1.1 dB at ff after five recorded attempts, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and doc/design_notes.rst records the attempts. The buffer and output switch give −55 dBc of HD2 or better in place at every corner. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there (design notes).
 
 ## Use
 
