@@ -7,7 +7,7 @@ ifneq ($(TEMP),)
 AT := --at temp=$(TEMP)
 endif
 
-.PHONY: gmid tia blocks crossings mismatch layout extract picture model datasheet test clean
+.PHONY: gmid tia harmonics blocks crossings mismatch layout extract picture model datasheet test clean
 
 gmid:
 	$(PYTHON) gmid/sweep.py
@@ -20,6 +20,12 @@ tia:
 	signoff sim signoff/rx.toml ac --corner $(CORNER) --samples 0 $(AT)
 	signoff sim signoff/rx.toml noise --corner $(CORNER) --samples 0 $(AT)
 	signoff sim signoff/rx.toml thd --corner $(CORNER) --samples 0 $(AT)
+
+# the thd transient with the harmonics of every stage of the signal path, outside ci
+harmonics:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2 ;; esac
+	signoff sim benches/harmonics.toml harmonics --corner $(CORNER) --samples 0 --out build/harmonics/$(CORNER)
 
 blocks:
 	@for corner in $(CORNERS); do \
