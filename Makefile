@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNERS := tt ss ff
 CORNER ?= tt
 TEMP ?=
@@ -9,12 +10,23 @@ endif
 
 .PHONY: gmid tia harmonics blocks crossings mismatch layout extract picture model datasheet test clean
 
-gmid:
+# the pinned packages, and the channel's benches, which simulate the merged extractions
+# signoff's posts run python3, so the environment goes first on the path
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+ENVIRONMENT := $(VENV)/ready
+EXTRACTED := build/extracted/ready
+
+$(ENVIRONMENT): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+gmid: $(ENVIRONMENT)
 	$(PYTHON) gmid/sweep.py
 	$(PYTHON) gmid/size.py
 
 # ac, noise and a 35 mhz transient of the whole channel at one corner
-tia:
+tia: $(EXTRACTED)
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2 ;; esac
 	signoff sim signoff/rx.toml ac --corner $(CORNER) --samples 0 $(AT)
@@ -22,12 +34,12 @@ tia:
 	signoff sim signoff/rx.toml thd --corner $(CORNER) --samples 0 $(AT)
 
 # the thd transient with the harmonics of every stage of the signal path, outside ci
-harmonics:
+harmonics: $(EXTRACTED)
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2 ;; esac
 	signoff sim benches/harmonics.toml harmonics --corner $(CORNER) --samples 0 --out build/harmonics/$(CORNER)
 
-blocks:
+blocks: $(ENVIRONMENT)
 	@for corner in $(CORNERS); do \
 	  for block in input_select out_switch bus_buffer switch_noise; do \
 	    signoff sim benches/blocks/blocks.toml $$block --corner $$corner --samples 0 \
@@ -38,7 +50,7 @@ blocks:
 CROSSINGS := ss_hot ff_cold ff_hot_low_supply sf_hot fs_cold ss_hot_passives_low ff_cold_passives_high
 
 # the whole channel at the crossings, outside ci
-crossings:
+crossings: $(EXTRACTED)
 	@for corner in $(CROSSINGS); do \
 	  for bench in ac thd noise function; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
@@ -49,7 +61,7 @@ crossings:
 MISMATCH_SAMPLES := 40
 
 # the thd and ac benches over a longer fixed-seed mismatch run at ss and ff, outside ci
-mismatch:
+mismatch: $(EXTRACTED)
 	@for corner in ss ff; do \
 	  for bench in thd ac; do \
 	    rm -rf build/mismatch/$$bench-$$corner; \
@@ -62,7 +74,7 @@ mismatch:
 
 DRAWN := input_select tia_core bias bus_buffer out_switch
 
-layout:
+layout: $(ENVIRONMENT)
 	@for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done
 
 # magic's netlist of each block, and a copy with its parallel fingers merged for the channel
@@ -73,12 +85,17 @@ extract: layout
 	    --out build/extracted/$$block.merged.spice || exit 1; \
 	done
 
+# drawn and extracted again only when a block's drawing, netlist or configuration changed
+$(EXTRACTED): $(ENVIRONMENT) $(wildcard layout/*.py) $(DRAWN:%=circuits/%.spice) $(DRAWN:%=signoff/%.toml)
+	$(MAKE) --no-print-directory extract
+	touch $@
+
 # doc/BLOCK_layout.png, with the klayout module of the kit's python
 picture: layout
 	@for block in $(DRAWN); do $(PYTHON_EXE) layout/plot.py $$block || exit 1; done
 
 # the model bench at each corner, in parallel, then the long records of each model
-model:
+model: $(EXTRACTED)
 	@pids=""; for corner in $(CORNERS); do \
 	  signoff sim signoff/rx.toml model --corner $$corner --samples 0 --out build/model/$$corner \
 	    > build/model-$$corner.log 2>&1 & pids="$$pids $$!"; \
@@ -87,10 +104,10 @@ model:
 	$(PYTHON) -m spurfree.records build/model
 
 # doc/datasheet.rst and its plots, from make test's signoff run, make model and make mismatch
-datasheet:
+datasheet: $(ENVIRONMENT)
 	$(PYTHON) -m spurfree.datasheet --run build/signoff/rx --model build/model --mismatch build/mismatch --doc doc
 
-test:
+test: $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -31,9 +31,13 @@ rref iref 0 1meg
 set num_threads=1
 op
 
+* linear gain of every node of the signal path at f0, 2 f0 and 3 f0, for the harmonic trace
+ac lin 3 35e6 105e6
+write thd_ac.raw v(xdut.tia_in) v(xdut.xtia.d) v(xdut.tia_out) v(xdut.buf) v(bus)
+
 * first amplitude from the small-signal transimpedance
-ac lin 1 35e6 35e6
-let amplitude = 0.5/mag(v(bus))
+let bus_35 = v(bus)[0]
+let amplitude = 0.5/mag(bus_35)
 set amplitude_amps = $&amplitude
 
 * three passes of the transient correct for compression
@@ -56,7 +60,7 @@ repeat 3
 end
 print swing
 
-linearize v(bus)
-write thd.raw v(bus)
+linearize v(xdut.tia_in) v(xdut.xtia.d) v(xdut.tia_out) v(xdut.buf) v(bus)
+write thd.raw v(xdut.tia_in) v(xdut.xtia.d) v(xdut.tia_out) v(xdut.buf) v(bus)
 .endc
 .end

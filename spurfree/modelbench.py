@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import extract
 from . import model as equations
+from . import trace
 from .harmonics import harmonics
 from .rawfile import RawFileError, read_raw
 
@@ -145,11 +146,20 @@ def channel_thd(folder):
     return harmonics(plot["time"], plot["v(bus)"], F0_HZ, THD_PERIODS)
 
 
+def channel_buffer(folder):
+    """What the buffer and output switch add in the channel's own transient, traced from
+    tia_out to the bus as one stage."""
+    nodes = (("tia_out", "v(xdut.tia_out)"), ("bus", "v(bus)"))
+    _, stages = trace.load(folder / "thd.raw", folder / "thd_ac.raw", F0_HZ, THD_PERIODS,
+                           nodes=nodes, stages=("buffer_and_switch",))
+    return stages[0]
+
+
 def db(value):
     return 20 * math.log10(abs(value))
 
 
-def figures(result, zt35_transistors, thd_transistors, seed):
+def figures(result, zt35_transistors, thd_transistors, buffer_traced, seed):
     loop, buffer, noise, distortion = result.loop, result.buffer, result.noise, result.distortion
     s35 = equations.laplace(F0_HZ)
     zt35 = float(equations.transimpedance_db(result, F0_HZ))
@@ -196,6 +206,8 @@ def figures(result, zt35_transistors, thd_transistors, seed):
         "core_hd3_dbc": db(distortion.core[3]),
         "buffer_hd2_dbc": db(distortion.buffer[2]),
         "buffer_hd3_dbc": db(distortion.buffer[3]),
+        "buffer_hd2_traced_dbc": buffer_traced.own_dbc(2),
+        "buffer_hd2_error_db": db(distortion.buffer[2]) - buffer_traced.own_dbc(2),
     }
 
 
@@ -242,7 +254,7 @@ def bench(arguments):
     zt35_transistors = simulate(folder, header, netlist, arguments.config)
     result = build_model(folder, netlist, temperature)
     save(result, folder / "model.json")
-    return figures(result, zt35_transistors, channel_thd(folder), seed)
+    return figures(result, zt35_transistors, channel_thd(folder), channel_buffer(folder), seed)
 
 
 def main(argv=None):
@@ -254,7 +266,7 @@ def main(argv=None):
         for name, value in values.items():
             if not math.isfinite(value):
                 raise BenchError(f"{name} came out as {value}")
-    except (BenchError, RawFileError, ValueError, OSError) as error:
+    except (BenchError, RawFileError, trace.TraceError, ValueError, OSError) as error:
         print(f"spurfree.modelbench: {error}", file=sys.stderr)
         return 1
 

@@ -74,9 +74,11 @@ make tia CORNER=ss TEMP=0    # ac, noise and a 35 MHz transient of the whole cha
 make test                    # unit tests, then signoff run on every configuration in signoff/
 ```
 
+On a fresh clone either command first makes the Python environment build/venv with the packages pinned in requirements.txt, and draws and extracts the five blocks. Both steps are repeated only when requirements.txt or a block's drawing, netlist or configuration changes.
+
 `make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make harmonics CORNER=tt` runs the THD transient and prints the harmonics at every node from tia_in to the bus and those that each stage adds itself (build/harmonics/CORNER), outside CI. `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test`, `make model` and `make mismatch`, writes doc/datasheet.rst and its plots from those runs. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws the five blocks into build/layout/BLOCK.gds, `make extract` checks and extracts each through signoff, and `make picture` redraws doc/BLOCK_layout.png for each. `make mismatch` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff (build/mismatch), outside CI. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
 
-The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout pictures doc/BLOCK_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run installs the Python packages into a virtual environment, rebuilds the device tables and sizes, draws and extracts the five blocks and runs `make test`.
+The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout pictures doc/BLOCK_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run checks for the tools and the kit, runs `make test` on its clean clone, rebuilds the device tables and sizes, and runs `make tia CORNER=tt` on a second fresh clone.
 
 The channel holds no clocked or synthesised logic: sel, oe and pd are static pins, decoded by inverters and NOR gates inside input_select, out_switch and bias. The logic parts of the sign-off check (self-checking bench, reset test in Icarus, OpenROAD flow and logic fault) therefore do not apply.
 
