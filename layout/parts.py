@@ -29,6 +29,8 @@ SPINE = 0.8
 SIDE = 0.6
 PLATE_GAP = 0.5   # drain plate to source plate
 WELL = 0.33       # nwell and hvi beyond diff and tap
+ENDCAP = 0.25     # poly beyond diff on a side with no gate bar
+COMB_BAR = 1.0    # met1 bar that joins the strips of a comb
 
 # the isolated p-well of a native array, measured out from its diff and tap
 ISO_GAP = 0.5          # to the nwell ring's inner edge, at least 0.43
@@ -106,11 +108,17 @@ def to_origin(cell, pins):
     return cell, moved
 
 
-def finger_array(name, kind, finger_width, length, fingers, drain_plate=None):
+def finger_array(name, kind, finger_width, length, fingers, drain_plate=None, comb=None, reach=0.0):
     # pins: drain and source plates on met2, gate bars and tap rows on met1,
     # each list ending with the spine that joins its rows
+    #
+    # comb "s" joins the source strips on met1 in the bottom tap row, and comb "d"
+    # joins the drain strips on met1 in a bar reach above the diffusion, in place
+    # of a plate. Each met1 strip then covers only its own half of the finger, to
+    # keep the combed net's metal away from the other net's plate and strips.
     nmos = kind in ("nfet", "native")
     rows = math.ceil(finger_width / ROW_MAX - 1e-9)
+    assert comb in (None, "s", "d") and (comb is None or rows == 1), f"{name}: comb needs one row"
     width = snap(finger_width / rows)
     pitch = length + STRIP
     xd0 = SPINE + SIDE
@@ -123,8 +131,8 @@ def finger_array(name, kind, finger_width, length, fingers, drain_plate=None):
     cell = gdstk.Cell(name)
     pins = {"d": [], "g": [], "s": [], "b": []}
 
-    # tap rows
-    for row in range(rows + 1):
+    # tap rows, only the bottom one in a comb
+    for row in range(1 if comb else rows + 1):
         y = row * step
         box(cell, "tap", xd0, y, xd1, y + TAP)
         box(cell, tap_implant, xd0 - 0.125, y - 0.125, xd1 + 0.125, y + TAP + 0.125)
@@ -136,10 +144,13 @@ def finger_array(name, kind, finger_width, length, fingers, drain_plate=None):
     for row in range(rows):
         bottom = row * step + TAP + TAP_GAP
         y0 = bottom + BAR + DIFF_GAP
+        if comb == "s":
+            y0 = bottom + DIFF_GAP
         y1 = y0 + width
         top = y1 + DIFF_GAP
         middle = snap((y0 + y1) / 2)
         plate = y1 - drain_plate if drain_plate else middle + PLATE_GAP / 2
+        source_top = middle - PLATE_GAP / 2
 
         # diffusion
         box(cell, "diff", xd0, y0, xd1, y1)
@@ -148,10 +159,13 @@ def finger_array(name, kind, finger_width, length, fingers, drain_plate=None):
             box(cell, "lvtn", xd0 - 0.18, y0 - 0.18, xd1 + 0.18, y1 + 0.18)
 
         # gates and their bars
+        sides = {None: (bottom, top), "s": (top,), "d": (bottom,)}[comb]
+        poly0 = y0 - ENDCAP if comb == "s" else bottom
+        poly1 = y1 + ENDCAP if comb == "d" else top + BAR
         for finger in range(fingers):
             x = xg0 + finger * pitch
-            box(cell, "poly", x, bottom, x + length, top + BAR)
-        for y in (bottom, top):
+            box(cell, "poly", x, poly0, x + length, poly1)
+        for y in sides:
             box(cell, "poly", xg0, y, xg1, y + BAR)
             box(cell, "npc", xg0, y, xg1, y + BAR)
             cuts(cell, "licon", xg0 + 0.1, y, xg1 - 0.1, y + BAR)
@@ -165,22 +179,43 @@ def finger_array(name, kind, finger_width, length, fingers, drain_plate=None):
             xm = x + STRIP / 2
             cuts(cell, "licon", x, y0 + 0.1, x + STRIP, y1 - 0.1)
             box(cell, "li", xm - 0.085, y0, xm + 0.085, y1)
-            cuts(cell, "mcon", x, y0 + 0.1, x + STRIP, y1 - 0.1)
-            box(cell, "met1", xm - STRIP_M1 / 2, y0, xm + STRIP_M1 / 2, y1)
-            if strip % 2:
+            drain = strip % 2
+            if comb:
+                m0, m1 = (plate, y1) if drain else (y0, source_top)
+                cuts(cell, "mcon", x, m0 + 0.1, x + STRIP, m1 - 0.1)
+                if comb == "s" and not drain:
+                    m0 = 0
+                if comb == "d" and drain:
+                    m1 = y1 + reach + COMB_BAR
+                box(cell, "met1", x, m0, x + STRIP, m1)
+                if comb == ("s", "d")[drain]:
+                    continue
+            else:
+                cuts(cell, "mcon", x, y0 + 0.1, x + STRIP, y1 - 0.1)
+                box(cell, "met1", xm - STRIP_M1 / 2, y0, xm + STRIP_M1 / 2, y1)
+            if drain:
                 cuts(cell, "via", x, plate + 0.1, x + STRIP, y1 - 0.1)
             else:
-                cuts(cell, "via", x, y0 + 0.1, x + STRIP, middle - PLATE_GAP / 2 - 0.1)
-        pins["d"].append(box(cell, "met2", 0, plate, xd1, y1))
-        pins["s"].append(box(cell, "met2", xd0, y0, xr, middle - PLATE_GAP / 2))
+                cuts(cell, "via", x, y0 + 0.1, x + STRIP, source_top - 0.1)
+        if comb == "d":
+            pins["d"].append(box(cell, "met1", xd0, y1 + reach, xd1, y1 + reach + COMB_BAR))
+        else:
+            pins["d"].append(box(cell, "met2", 0, plate, xd1, y1))
+        if comb == "s":
+            pins["s"].append(pins["b"][0])
+        else:
+            pins["s"].append(box(cell, "met2", xd0, y0, xr, source_top))
 
-    # spines
+    # spines, none for a comb's own terminal
     for terminal, layer, x in (("g", "met1", 0), ("d", "met2", 0), ("b", "met1", xr - SPINE), ("s", "met2", xr - SPINE)):
+        if terminal == comb:
+            continue
         low, high = pins[terminal][0][1], pins[terminal][-1][3]
         pins[terminal].append(box(cell, layer, x, low, x + SPINE, high))
 
     # 5 v marker, and the well of a pmos
-    well = box(cell, "hvi", xd0 - WELL, -WELL, xd1 + WELL, rows * step + TAP + WELL)
+    well_top = {None: rows * step + TAP, "s": top + BAR, "d": y1}[comb] + WELL
+    well = box(cell, "hvi", xd0 - WELL, -WELL, xd1 + WELL, well_top)
     if not nmos:
         pins["well"] = [box(cell, "nwell", *well)]
 
