@@ -34,9 +34,10 @@ XMN1 vbp ig vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=12 pd=42
 XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=12 as=12 pd=42 ps=42
 
 * vbpc, 50 ua into a narrow diode
-* about 0.5 v below the load gate, so the load keeps its vdsat
+* about 0.5 v below the load gate, so the load keeps its vdsat; 5 um, not 4, lifts vbpc
+* toward the lower drain of the core, which balances thd at ss against ff
 XMN2 vbpc ig vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=6 pd=22 ps=22
-XMP1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.2 as=1.2 pd=5 ps=5
+XMP1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=6 ps=6
 
 * vbb, 50 ua into a wide diode at 1.25 ua/um for the bus current source
 XMN3 vbb ig vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=6 as=6 pd=22 ps=22

@@ -1,13 +1,15 @@
 .subckt tia_core in out vbp vbpc vbn pd vdd vss
 
 * input device
-* 4 ma at gm/id 4.35, l 2 um: low dibl, and the higher vgs lifts the drain window at ff and 85 c
-XMCS d in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=2 nf=36 ad=261 as=261 pd=900 ps=900
+* 5 ma at l 2 um: low dibl, and the higher vgs lifts the drain window at ff and 85 c;
+* 1000 um at 5 ma keeps the overdrive of 900 um at 4 ma, and its own hd2, about vout/(8 i r),
+* falls with the current (design notes, where thd is made)
+XMCS d in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=2 nf=40 ad=290 as=290 pd=1000 ps=1000
 
 * cascoded load
-* 2.5 ua/um from vbp, vdsat 0.29 v, two halves to stay inside the 1 mm model bins
-XMLD1 dl vbpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 nf=32 ad=232 as=232 pd=800 ps=800
-XMLD2 dl vbpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 nf=32 ad=232 as=232 pd=800 ps=800
+* 2.5 ua/um from vbp, 4.5 ma, vdsat 0.29 v, two halves to stay inside the 1 mm model bins
+XMLD1 dl vbpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=1 nf=36 ad=261 as=261 pd=900 ps=900
+XMLD2 dl vbpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=1 nf=36 ad=261 as=261 pd=900 ps=900
 * short cascode, vdsat 0.25 v leaves the top of the drain swing in saturation at ss
 XMLC d vbpc dl vdd sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=32 ad=232 as=232 pd=800 ps=800
 * cascode gate held at ac ground, or the cgd of mlc lets it follow d
@@ -25,23 +27,25 @@ XCFL vdd vbpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=4 nf=18 ad=130 as=130
 * native follower, in an isolated p-well on its source
 * no body effect, so its gain is 0.9 and the mcs drain swings 1.15 vpp, not 1.3
 * l 1.8 um gives back part of the vgs that the body no longer adds, which balances
-* the top of the drain swing at ss against its bottom at ff
-XMSF1 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF2 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF3 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF4 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF5 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
-XMSF6 fd d out out sky130_fd_pr__nfet_05v0_nvt w=100 l=1.8 nf=4 ad=29 as=29 pd=100 ps=100
+* the top of the drain swing at ss against its bottom at ff; 900 um at 2 ma, a lower vgs
+* than 600 um at 2.5 ma, rests d lower for the top of its swing at ss
+XMSF1 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 pd=150 ps=150
+XMSF2 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 pd=150 ps=150
+XMSF3 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 pd=150 ps=150
+XMSF4 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 pd=150 ps=150
+XMSF5 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 pd=150 ps=150
+XMSF6 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 pd=150 ps=150
 * follower header, off in power-down, or rd would lift d and the follower would charge
-* out and, through rf, the mcs gate; on, 400 um at l 0.5 is about 16 ohm, 40 mv of the
-* follower's 2 v of v_ds at 2.5 ma, and an ac ground for its drain current at 35 mhz;
+* out and, through rf, the mcs gate; on, 400 um at l 0.5 is about 16 ohm, 32 mv of the
+* follower's 2 v of v_ds at 2 ma, and an ac ground for its drain current at 35 mhz;
 * 25 um fingers, the height of the follower's row
 XMHD fd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
 * pull-down of out in power-down, which takes in through rf and keeps mcs off;
 * leakage is all it holds, so 2 um, a few ff on out
 XMPD out pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2.5 ma, 50 times the bias diode
-XMSK out vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=40 ad=290 as=290 pd=1000 ps=1000
+* 2 ma, 40 times the bias diode: 0.5 ma moved to mcs, where it lowers the core's own hd2
+* more than it raises the follower's
+XMSK out vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=1 nf=32 ad=232 as=232 pd=800 ps=800
 
 * feedback
 * one straight body, 1.09 kohm with its heads, zt35 of 60.5 dbohm at tt

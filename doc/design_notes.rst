@@ -209,13 +209,13 @@ pd high opens both series switches and closes both shunt switches, through two N
 
 In power-down (powerdown bench, ``signoff run signoff/rx.toml``, extracted core) every node is driven. tia_in and tia_out sit within 20 µV of vss, the MCS drain and the filtered gates vbpf and vbbf at vdd, vbn and the mirror gate line below 1 µV, and the iref pin at vdd, where the chip's mirror runs out of compliance. Only the buffer's output buf is held by leakage, at 0.27 V at ff and 0.63 V at ss, between MBF in subthreshold and MBS off (diagnostic copy of the bench at 5.4 µs, schematic). No junction is forward-biased.
 
-=========================================  =====  =====  =====  ======
-Row, extracted core                        tt     ss     ff     Limit
-=========================================  =====  =====  =====  ======
-supply and iref current in power-down (µA)  0.057  0.059  0.067  ≤ 10
-wake-up (µs)                               2.95   3.20   2.70   ≤ 5
-bus current in power-down (nA)             0.027  0.005  1.27   ≤ 1000
-=========================================  =====  =====  =====  ======
+===========================================  =====  =====  =====  ======
+Row, extracted core                          tt     ss     ff     Limit
+===========================================  =====  =====  =====  ======
+supply and iref current in power-down (µA)   0.057  0.059  0.067  ≤ 10
+wake-up (µs)                                 2.95   3.20   2.70   ≤ 5
+bus current in power-down (nA)               0.027  0.005  1.27   ≤ 1000
+===========================================  =====  =====  =====  ======
 
 The wake-up is set by the filter of vbpf, as estimated, and the bus level is always the later of the two figures. The 35 MHz transimpedance is back within 0.5 dB after 1.0 to 1.25 µs. The header's planted fault (its gate on vss in the netlist and in the drawing) draws 1073 to 1381 µA in power-down (faults check of the same run), because the follower then charges tia_out against the pull-down.
 
@@ -260,7 +260,7 @@ bus_buffer    315.7 × 96.6   30,504      gain at 35 MHz into 3.2 pF            
 out_switch    73.5 × 65.3    4,801       on-resistance across the bus range           16.2, 19.4, 15.2 Ω      ≤ 40 Ω
 ============  =============  ==========  ===========================================  ======================  ============
 
-The five blocks take 81,635 µm² without the wiring between them. The two series switches and the two shunt switches are mirror images about the tia_in plate, and the extraction gives ele0 and ele1 the same 95.7 fF to tia_in. The bias mirrors XMN0 to XMN3 share one row of 10 µm fingers at l = 1 µm with a dummy at each end, XMN1 centred on the reference, and XMP0 and XMP2 sit in one common-centroid row with dummies. XMP1, one finger of 4 µm, has no common unit with them and sits apart. MBS is one array of 240 parallel fingers. The bias block's own row holds vbp at vdd, because at vdd − 1.2 V the diode XMP0 conducts and takes part of the mirror's current away from the sense source (64.3 µA at tt on the schematic).
+The five blocks took 81,635 µm² without the wiring between them. After attempts 25 and 27 of the THD issue (Where THD is made), bus_buffer measures 312.7 × 92.3 µm (28,853 µm²) and tia_core 157.4 × 166.0 µm (26,128 µm²), and the five take 79,791 µm². The two series switches and the two shunt switches are mirror images about the tia_in plate, and the extraction gives ele0 and ele1 the same 95.7 fF to tia_in. The bias mirrors XMN0 to XMN3 share one row of 10 µm fingers at l = 1 µm with a dummy at each end, XMN1 centred on the reference, and XMP0 and XMP2 sit in one common-centroid row with dummies. XMP1, one finger of 4 µm, has no common unit with them and sits apart. MBS is one array of 240 parallel fingers. The bias block's own row holds vbp at vdd, because at vdd − 1.2 V the diode XMP0 conducts and takes part of the mirror's current away from the sense source (64.3 µA at tt on the schematic).
 
 Every circuit fault in a drawn block is now one patch of the netlist and the drawing script together, rebuilt with make layout extract, and each patched block still matches in LVS (checked on a patched copy of each). The series switch of one finger also reads 524, 1477 and 482 Ω in input_select's own row at tt, ss and ff.
 
@@ -268,7 +268,80 @@ One run of ``signoff run signoff/rx.toml`` with all five blocks extracted was st
 
 Cause: Magic writes every finger as a device of its own, about 1,190 in the five blocks (MBS alone has 240 and MBF 200), and the channel's transient slows with the device count. Fix: ``make extract`` merges the parallel fingers of each extracted netlist (spurfree/merge.py) into one device per drain, gate, source, body, model and length, with w, ad, as, pd and ps summed and nf the finger count, and keeps every capacitor. Each finger is first turned so that its drain is the net the others call drain, because Magic writes neighbouring fingers in opposite directions. The kit's mismatch scales with the total width, so a merged device keeps the statistics of its fingers, which Magic's own ``ext2spice merge`` (``M=N``) does not. signoff/rx.toml now simulates the merged netlists of all five blocks. One thd transient at tt took 35 s (``signoff sim signoff/rx.toml thd --corner tt``) and gave −43.18 dBc, HD2 −44.39 dBc, HD3 −49.32 dBc and 1.003 Vpp, with −42.68 dBc the worst of its 8 mismatch samples. The CI script on a clean clone of 6ed5d97 took 7 min 52 s and ended SIGNOFF PASS for every configuration. Its rx table reads zt35 of 60.74, 61.69 and 59.59 dBΩ, f3db of 94.7, 91.0 and 93.3 MHz, peaking of 0.93, 0.81 and 0.85 dB, THD of −43.2, −41.0 and −40.9 dBc, noise of 109.1, 101.3 and 126.9 nA at tt, ss and ff, and 32.26 mW at tt, every row met on the extracted blocks.
 
-A wiring slip in a drawn block keeps LVS matched, so it needs a channel row to catch it. The planted case drain_plate_over_vdd carries d, the MCS drain, up from its strap as a wide met3 plate over the vdd sheet and the MOS capacitors of tia_core. Its extraction gives d 651 fF to vdd against 12.7 fF, 248 fF to dl against 118.5 fF and 114 fF to vss against 87.1 fF, about 0.8 pF more in all. The drain pole falls, and at tt the phase margin falls from 56.5 to 48.5 degrees and the peaking rises from 0.93 to 2.03 dB, so the peaking row catches it (ac bench, ``signoff sim`` on a patched copy). A plate of half that area, over the vdd sheet alone, gave 1.53 dB, too close to the row to serve.
+A wiring slip in a drawn block keeps LVS matched, so it needs a channel row to catch it. The planted case drain_plate_over_vdd carries d, the MCS drain, up from its strap as a wide met3 plate over the vdd sheet and the MOS capacitors of tia_core. Its extraction gave d 651 fF to vdd against 12.7 fF, 248 fF to dl against 118.5 fF and 114 fF to vss against 87.1 fF, about 0.8 pF more in all. The drain pole falls, and at tt the phase margin fell from 56.5 to 48.5 degrees and the peaking rose from 0.93 to 2.03 dB, so the peaking row catches it (ac bench, ``signoff sim`` on a patched copy). A plate of half that area, over the vdd sheet alone, gave 1.53 dB, too close to the row to serve. On the core of attempt 27 of the THD issue the plate reaches further right, to the moved vdd strap: d has 815 fF to vdd against 13.3 fF and 1.23 pF more in all, and at tt the phase margin falls from 56.7 to 47.8 degrees and the peaking rises from 0.95 to 2.16 dB (the same run on a patched copy).
+
+Where THD is made
+-----------------
+
+``make harmonics`` runs the thd bench and traces it (spurfree/trace.py). The bench writes tia_in, the MCS drain d, tia_out, buf and the bus from one coherent window of 14 periods, and an ac of the same nodes at 35, 70 and 105 MHz. A stage's own harmonic is the harmonic at its output less the one at its input carried through its linear gain at that frequency, as phasors in the frame of the output's fundamental. Each stage's fundamental ratio in the transient must agree with its ac gain within 0.5 dB and 5 degrees, or the trace fails. At every corner the largest difference was 0.11 dB and 0.3 degrees, in the MCS stage, which compresses most. The trace of the channel as issue 13 left it, with all five blocks extracted (``make harmonics`` at each corner):
+
+=================================================  ======  ======  ======
+Figure (dBc)                                       tt      ss      ff
+=================================================  ======  ======  ======
+HD2 at d                                           −46.56  −42.52  −47.51
+HD2 at tia_out                                     −47.87  −44.05  −45.03
+own HD2 of MCS in the loop                         −43.50  −40.05  −45.68
+own HD2 of the native follower                     −54.91  −56.99  −52.24
+own HD2 of the bus buffer                          −50.23  −50.52  −49.42
+buffer's own HD2 against the carried (degrees)     5.9     24.8    −40.6
+own HD2 of the output switch                       −58.12  −56.32  −63.97
+HD2 at the bus                                     −44.39  −42.46  −41.72
+HD3 at the bus                                     −49.32  −46.63  −48.42
+THD at the bus                                     −43.18  −41.03  −40.88
+=================================================  ======  ======  ======
+
+The bus HD2 is set by the core's HD2 at tia_out and the buffer's own HD2, which arrives within 6 degrees of it at tt, so the two add to −43.0 dBc at buf. The output switch adds its own HD2 at 112 to 192 degrees from what it carries and takes part of it back out. MCS's own HD2 lies about 140 degrees from the HD2 carried from tia_in, because the loop feeds the output's harmonic back to the gate, and the follower's own HD2 is 8 to 14 dB below what it carries. HD3 passes from d to the bus nearly unchanged. A harmonic that reaches a node by another path, for example through the Cgs of MSF or of MBF, is counted as the own harmonic of the stage that ends there.
+
+The review had found the model's HD2 of the buffer and output switch about 10 dB below this trace (design review, L24). That comparison held the model bench of the landed design, which still simulated bus_buffer and out_switch from their schematics, against a trace with all five blocks extracted. On the extracted blocks the model bench gives −53.44, −56.68 and −50.75 dBc, and the channel's own transient, traced from tia_out to the bus as one stage, gives −53.38, −56.73 and −50.61 dBc (``signoff sim signoff/rx.toml model`` at each corner). The model bench now makes that trace from the channel transient that it already runs, and the row model_buffer_hd2 holds the difference within 2 dB. The model's THD still differs from the transistors by 0.8, 2.2 and −1.4 dB, so the rest of the error lies in the core's own part.
+
+Bus buffer output node
+~~~~~~~~~~~~~~~~~~~~~~
+
+The trace put the bus buffer's own HD2 at −50.2 to −49.4 dBc in place, against −54.7 dBc that its schematic gives at tt. A trial on a copy of the extracted netlists had taken 872 fF off buf and gained 0.8, 0.4 and 0.5 dB at tt, ss and ff. Attempt 25 redraws bus_buffer around a short output node: out runs on met1 alone, the source strips of MBF are combed into its tap row and the drain strips of MBS into a bar on that row, so no met2 plate of out lies over the other nets. The extraction gives out 675 fF of wiring against 1,457 fF, and the block shrinks from 315.7 × 96.6 to 312.7 × 92.3 µm (28,853 µm², was 30,504). Its own row reads a gain of 0.952, 0.954 and 0.950 into 3.2 pF (``signoff run signoff/bus_buffer.toml``), and the buffer's own HD2 in place falls to −52.0, −52.1 and −51.0 dBc.
+
+The levers by measured worth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each lever was first tried on a copy of the merged extractions of attempt 25, with the netlist and the schematic edited alike (``signoff sim benches/harmonics.toml harmonics ac noise power`` at tt, ss and ff on the copy), and its figure was stated before it was drawn. The figures are THD at the bus in dBc, and the changes are against attempt 25: −43.73, −41.27 and −41.27 dBc, noise 109.1, 101.3 and 126.9 nA, 32.26 mW at tt, peaking at most 0.94 dB. MSK, MLD and MCS are given as total width; the follower as its six copies together.
+
+======================================================  ======  ======  ======  ===================================
+Trial on a copy of the extracted netlists               tt      ss      ff      cost or reason not kept
+======================================================  ======  ======  ======  ===================================
+vbpc diode 6 µm (was 4)                                 −42.32  −37.86  −44.26  ff gains by cancellation, ss loses
+vbpc diode 3 µm                                         −42.79  −39.45  −40.77
+MLD 1.5 times wider, vbp diode 60 µm (lower V_DSAT)     −43.38  −40.55  −41.47  noise 114, 106 and 133 nA
+follower 900 µm at 2.5 mA                               −43.95  −43.24  −40.18  peaking 1.08 dB at tt
+follower 900 µm, vbpc diode 5 µm                        −45.18  −42.74  −41.49  peaking 0.97 dB
+MSK 800 µm, MLD 1800 µm, MCS 1000 µm (0.5 mA moved)     −45.28  −42.57  −40.94  noise 105.6, 98.1, 122.8 nA; 32.02 mW
+the same with the follower at 900 µm                    −45.41  −44.91  −39.68
+the same with the vbpc diode at 5 µm                    −47.50  −43.20  −41.32  noise 106.1, 98.7, 123.2 nA; 31.79 mW
+the same with MSK at 850 µm                             −47.17  −42.90  −41.59  32.19 mW
+the same with the vbpc diode at 4.5 µm                  −46.41  −44.57  −40.29
+MCS 1800 µm (attempt 26)                                −41.38  −44.77  −37.53  peaking 1.14, 0.98, 1.18 dB
+MCS 1800 µm, MLC 475 µm at l 1 µm                       −49.07  −44.14  −42.82  MLC struck; cancellation at MLD
+======================================================  ======  ======  ======  ===================================
+
+Trials that the issue's plan had measured before, on the same kind of copy: 219 fF less on the MCS drain +0.3, 0.0 and +0.3 dB, a third more MBS current +0.6, −0.5 and +0.6 dB for 3.3 mW, and 165 mV more supply at ss +2.6 dB. CF at 9 × 9 and 11 × 11 µm on the kept design moved THD by less than 0.2 dB at every corner (peaking 1.04 and 0.84 dB at tt). The current moved from the follower to MCS is the lever of most worth: MCS's own HD2 goes about as vout/(8·I·R), so 0.5 mA more lowers it, and the follower's own HD2 rises less at tt and ss. The vbpc diode and the follower's width move the drain's rest level and trade ss against ff, 1 to 2 dB a step. A wider MCS (attempt 26) lowers the input noise by 14 nA but raises HD2 at tt and ff by 3 to 4 dB and the peaking past 1.0 dB. The last trial gave the best figures of all, but it narrows MLC, which the review struck as a lever (design review, L22), and its gain at ff came from the HD2 of MLD at the edge of saturation cancelling the rest, a balance that a corner or a mismatch sample away turns into a sum. It was not built.
+
+Attempts of the THD issue
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was drawn and extracted, and traced with ``make harmonics`` at each corner, or with the same bench on a copy of the extracted netlists where the table says so. HD2 at tia_out, the buffer's own HD2, HD3 at the bus and THD at the bus in dBc; noise in nA, power in mW at tt.
+
+==========================================  ======================  ======================  ======================  ======================  =====  =====================
+Attempt                                     HD2 at tia_out          buffer's own HD2        HD3 at the bus          THD at the bus          power  noise
+==========================================  ======================  ======================  ======================  ======================  =====  =====================
+as issue 13 left it                         −47.87, −44.05, −45.03  −50.23, −50.52, −49.42  −49.32, −46.63, −48.42  −43.18, −41.03, −40.88  32.26  109.1, 101.3, 126.9
+25, bus buffer's out on met1                −47.78, −44.01, −45.04  −52.01, −52.11, −51.01  −49.17, −46.51, −48.29  −43.73, −41.27, −41.27  32.26  109.1, 101.3, 126.9
+26, MCS 1800 µm (copy of 25's netlists)     −43.47, −48.67, −38.81  −51.68, −52.44, −50.82  −49.92, −48.84, −47.65  −41.38, −44.77, −37.53  32.49  94.8, 88.1, 110.0
+27, 0.5 mA from follower to MCS, kept       −61.08, −46.32, −44.02  −51.98, −52.11, −50.96  −49.41, −47.67, −47.61  −47.62, −43.26, −41.36  31.79  106.2, 98.8, 123.3
+==========================================  ======================  ======================  ======================  ======================  =====  =====================
+
+Attempt 26 was drawn with MCS as two arrays of 900 µm and gave −41.07, −44.49 and −37.39 dBc with peaking of 1.13, 0.97 and 1.19 dB; its trace above is from the copy, which came within 0.3 dB of it. Attempt 27 is the eighth trial of the lever table drawn: MCS 1000 µm (40 fingers), MLD two halves of 900 µm, MSK 800 µm, so the follower runs at 2.0 mA and MCS at about 5 mA, the follower's six copies at 150 µm and the vbpc diode XMP1 at 5 µm. Its copy had given −47.50, −43.20 and −41.32 dBc, and drawn it gives −47.62, −43.26 and −41.36 dBc, peaking 0.95, 0.78 and 0.93 dB, a phase margin of 56.7, 58.5 and 56.6 degrees, zt35 of 60.79, 61.71 and 59.67 dBΩ and f3db of 84.2 MHz at tt and 85 °C and 76.4 MHz at ss and 85 °C (``signoff sim benches/harmonics.toml harmonics ac noise power`` at tt, ss and ff, extracted blocks). The wider follower no longer fits beside MLC with RD between them, so it moves right over MSK, and the header, the vdd strap and the pull-down follow it. tia_core now measures 157.4 × 166.0 µm (26,128 µm²) and its own row reads a phase margin of 57.6, 59.4 and 57.6 degrees (``signoff run signoff/tia_core.toml``).
+
+The trace of attempt 27 shows why ff stays short. At tt and ss the follower's own HD2 lies 160 to 177 degrees from the HD2 that it carries from d, and HD2 at tia_out falls to −61.1 dBc at tt. At ff, MCS's own HD2 is down to −51.0 dBc and d's HD2 (−49.8 dBc) is mostly carried from tia_in, with the opposite sign, so the follower's own HD2 (−50.1 dBc) arrives 17 degrees from it and the two add to −44.0 dBc at tia_out. The buffer's own HD2 (−51.0 dBc) then lifts the bus to −42.5 dBc of HD2, and HD3 at −47.6 dBc would hold THD near −44 dBc even with no HD2 at all. Reaching −44 dBc at ff would need the follower's and the buffer's own HD2 each about 6 dB lower, which takes current that the power budget of this issue does not leave, or a change of topology that the specification does not allow. The targets of −44 dBc at ss and ff and the design's −42 dBc at ff stay in the pending list with these figures.
+
+The model after attempt 27 reads −45.88, −39.91 and −44.93 dBc against the transistors' −47.62, −43.26 and −41.36 dBc (model bench, ``signoff sim signoff/rx.toml model`` at each corner), so thd_model misses −46 dBc at tt by 0.1 dB, and its error row reads 1.7, 3.4 and −3.6 dB against ±3 dB. The buffer's part still agrees within 0.3 dB of the trace (model_buffer_hd2). The error is the core's part. The model takes the core's harmonics open-loop and divides them by 1 + T at their own frequency. The crossover lies at 63 to 65 MHz, so at 70 MHz T is about 0.9 at −120 degrees and 1 + T is below 1 in magnitude: the loop does not reduce HD2 there, and the closed-loop HD2 is a difference of nearly equal phasors, which the model's fitted loop places within a few degrees but not within the 1 dB that such a difference needs. The row is a stretch row of the project's own and gates nothing. It stays printed as missed.
 
 Corners and crossings
 ---------------------

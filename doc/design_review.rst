@@ -156,13 +156,13 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - The Cgd of MBS moved its gate through a 5 pF filter; the filter is now 24 pF. The switch's PMOS has its n-well switched to a when enabled and to vdd when disabled, and its NMOS is 100 µm.
      - bus_buffer testbench at every corner; the model bench's buffer HD2 in place
-     - met: −57.6, −59.3, −55.4 dBc in the testbench and −65.4, −60.0, −55.3 dBc in place at ss, tt and ff
+     - met in the testbench: −57.6, −59.3, −55.4 dBc at ss, tt and ff. In place on the extracted blocks the buffer's own HD2 is −52.0, −52.1 and −51.0 dBc at tt, ss and ff after its output node was redrawn (make harmonics; design notes, Bus buffer output node), and at ff it is one of the two floors under THD (L25)
    * - L15
      - The first headroom levers add up to less than ss needs, and removing the cascode MLC would drop A to about 13.
      - high
      - The cascode stays. Each lever's figure was estimated from the drain-level slopes before it was built, and attempts 20 to 24 are recorded with their figures at each corner.
      - thd row at ss and ff; design notes
-     - open: −43.2, −41.0, −40.9 dBc with all five blocks extracted against the −42 dBc target; the drain capacitance is no lever (L25)
+     - open at ff: −47.6, −43.3, −41.4 dBc at tt, ss and ff with all five blocks extracted after attempt 27 (make harmonics) against the −42 dBc target (pending thd_margin)
    * - L16
      - Clamping the mirror gate line in power-down would leave the chip's 50 µA flowing into the iref pin, while a row that leaves the pin out passes on leakage.
      - medium
@@ -222,7 +222,7 @@ The plan of the channel was reviewed before design work by reading the requireme
      - medium
      - MLC is not a lever, and every device lever states its headroom cost at ss before it is built.
      - thd row at ss and make mismatch for each attempt
-     - open: no THD attempt has been made on the extracted blocks yet
+     - met: MLC was left at 800 µm in attempts 25 to 27; a trial that narrowed it was not kept, and the levers' headroom costs at ss are in the lever table (design notes, The levers by measured worth)
    * - L23
      - With all five blocks extracted, Magic's 1,190 fingers each with its own mismatch draw made one thd transient run past ten minutes, beyond the time of CI.
      - high
@@ -234,10 +234,10 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - A harmonic trace of the channel as product code, and the model's buffer distortion taken from it or from a bench within 2 dB of it.
      - the trace at tt, ss and ff; the model bench's buffer figure against it
-     - open: the trace is not built yet, so the model's THD stays a stretch row that is missed (thd_model_stretch)
+     - met for the buffer: the model's buffer and switch HD2 is within 0.3 dB of the trace at tt, ss and ff (row model_buffer_hd2, model bench). The core's part is off by up to 3.6 dB, because 1 + T at 70 MHz is below 1 in magnitude, so thd_model and thd_model_error stay missed stretch rows (pending thd_model_stretch)
    * - L25
      - The MCS drain's capacitance is no lever for THD: 219 fF less moved it by +0.3, 0.0 and +0.3 dB, because the loop gain at 70 MHz stays near unity.
      - high
      - The levers are ordered by measured worth: headroom at ss, the buffer's output node, the core's own HD2. The drain wiring is struck.
      - each attempt recorded with its trace at tt, ss and ff
-     - open: no attempt on the extracted blocks yet (pending thd_margin)
+     - open at ff: attempts 25 to 27 took THD from −43.2, −41.0, −40.9 to −47.6, −43.3, −41.4 dBc at tt, ss and ff; at ff the follower's and the buffer's own HD2 and HD3 of −47.6 dBc hold it (design notes, Attempts of the THD issue; pending thd_margin)

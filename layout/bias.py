@@ -29,7 +29,7 @@ XMCL = (2, 0.5, 1)
 XMDN = (1, 0.5, 1)
 XMDP = (2, 0.5, 1)
 PULL_UP = (4, 0.5, 1)
-XMP1 = (4, 1, 1)
+XMP1 = (5, 1, 1)
 RN = (0.69, 20)
 
 # drain strip order of the matched rows, one strip per pair of fingers

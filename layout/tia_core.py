@@ -23,13 +23,13 @@ from parts import (
 )
 
 # finger width, length and fingers, as in circuits/tia_core.spice
-MCS = (25, 2, 36)
-MLD = (25, 1, 64)      # mld1 and mld2 in one array
+MCS = (25, 2, 40)
+MLD = (25, 1, 72)      # mld1 and mld2 in one array
 MLC = (25, 0.5, 32)
 XCC = (50, 4, 9)
 XCFL = (50, 4, 18)
-MSF = (25, 1.8, 24)    # the six copies in one array
-MSK = (25, 1, 40)
+MSF = (25, 1.8, 36)    # the six copies in one array
+MSK = (25, 1, 32)
 MHD = (25, 0.5, 16)    # the follower's row height, for w 400
 MPD = (2, 0.5, 1)
 
@@ -48,6 +48,7 @@ D_PLATE = 4.0
 # placement
 ROW_GAP = 3.0     # nmos row to pmos row
 WELL_GAP = 1.5    # pmos row to pmos row, well filled
+RD_GAP = 6.58     # mlc to the follower's ring, with rd between them
 
 
 def draw():
@@ -65,14 +66,16 @@ def draw():
     # the follower's ring reaches past its spines and tap rows; its fingers keep their row
     msf_cell = finger_array("msf", "native", *MSF)
     msf_width = msf_cell[0].bounding_box()[1][0]
-    msf = place(top, msf_cell, snap(out_x1 + RING - SIDE - SPINE - msf_width), y2 + WELL - RING)
+    # its right edge over the sink's drain, or past it where rd would not fit beside mlc
+    msf_x = max(out_x1 + RING - SIDE - SPINE - msf_width, mlc["box"][2] + RD_GAP)
+    msf = place(top, msf_cell, snap(msf_x), y2 + WELL - RING)
     rd_x = snap((mlc["box"][2] + msf["box"][0]) / 2 - 1.45)
     rd = tied_resistor(top, "rd", RD, rd_x, y2 + 2)
 
     # header in the follower's row, so the two drain plates meet edge to edge,
     # and the pull-down above the sink's drain plate
     mhd = place(top, finger_array("mhd", "pfet", *MHD), snap(msf["box"][2] + 0.3), y2)
-    vdd_strap = (mhd["s"][-1][0], mhd["s"][0][1], mhd["s"][-1][0] + 8)
+    vdd_strap = (mhd["s"][-1][0], mhd["s"][0][1], mhd["s"][-1][0] + 5)
     mpd = place(top, finger_array("mpd", "nfet", *MPD), vdd_strap[2] + 2, msk["box"][3] + 1.2)
 
     # load and the mos capacitors
@@ -127,7 +130,7 @@ def draw():
     # vdd: load and capacitor sources, cascode well, header source, follower ring, rd
     mld_source = mld["s"][0]
     ring = msf["ring"][0]
-    sheet = box(top, "met2", 2, mld_source[1] + 2, xcc["s"][0][2], xcfl["s"][0][1] + 4)
+    sheet = box(top, "met2", 2, mld_source[1] + 2, max(xcc["s"][0][2], vdd_strap[2]), xcfl["s"][0][1] + 4)
     stack(top, "met2", "met3", *vdd_strap, sheet[1] + 2)
     riser = box(top, "met2", mld["s"][-1][0], ring[1] - 0.3, msf_drain[2], mld_source[1] + 2)
     cuts(top, "via", max(riser[0], ring[0]) + 0.1, ring[1] + 0.1, min(riser[2], ring[2]) - 0.1, ring[3] - 0.1)

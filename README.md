@@ -46,18 +46,18 @@ The figures below come from `signoff run signoff/rx.toml` in CI on a clean clone
 | Dynamic range, stretch | ≥ 66 dB | 69.6 | 69.3 | 69.4 | model |
 | Model minus transistors, THD, stretch | −3 to 3 dB | 0.8 | 2.2 | −1.4 | model |
 
-The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 19 devices and 8 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (57.6, 58.9 and 58.1 degrees at tt, ss and ff, at least 45 required). The core measures 158.5 × 166.0 µm (26,321 µm²), with the follower's deep n-well inside that outline.
+The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 19 devices and 8 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (57.6, 59.4 and 57.6 degrees at tt, ss and ff, at least 45 required). The core measures 157.4 × 166.0 µm (26,128 µm²), with the follower's deep n-well inside that outline.
 
 The other four blocks are drawn as well, and each ends SIGNOFF PASS alone (`signoff run signoff/BLOCK.toml`: zero DRC errors, an LVS match and a row of its own at tt, ss and ff on the extracted block). Magic writes about 1,190 fingers for the five blocks, so `make extract` merges the parallel fingers of each block, which keeps the mismatch statistics and takes one THD transient of the channel from over ten minutes to about 40 s (design notes, Drawn blocks).
 
 | Block | Size (µm) | Area (µm²) | Own row on the extracted block (tt, ss, ff) |
 |---|---|---|---|
 | input_select | 106.7 × 68.1 | 7,268 | selected series switch, 6.12, 6.78, 6.34 Ω (≤ 10) |
-| tia_core | 158.5 × 166.0 | 26,321 | phase margin, 57.6, 58.9, 58.1° (≥ 45) |
+| tia_core | 157.4 × 166.0 | 26,128 | phase margin, 57.6, 59.4, 57.6° (≥ 45) |
 | bias | 225.3 × 56.6 | 12,741 | vbp mirror current, 106.4, 105.7, 107.4 µA (80 to 120) |
-| bus_buffer | 315.7 × 96.6 | 30,504 | gain at 35 MHz into 3.2 pF, 0.950, 0.951, 0.947 (≥ 0.9) |
+| bus_buffer | 312.7 × 92.3 | 28,853 | gain at 35 MHz into 3.2 pF, 0.952, 0.954, 0.950 (≥ 0.9) |
 | out_switch | 73.5 × 65.3 | 4,801 | on-resistance over the bus range, 16.2, 19.4, 15.2 Ω (≤ 40) |
-| sum | | 81,635 | without the wiring between blocks |
+| sum | | 79,791 | without the wiring between blocks |
 
 The loop gain at low frequency (A0) is 46, 53 and 37 at tt, ss and ff, with a phase margin of 56.5, 57.9 and 57.0 degrees at a crossover of 61 to 64 MHz (ac bench, extracted blocks). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
 
