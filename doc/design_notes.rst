@@ -428,3 +428,20 @@ ff, 3.465 V, 0 °C, passives high       61.88     94.2       0.98       56.3  56
 =====================================  ========  =========  =========  ====  ======  ========  =========
 
 Every row holds. Against the table above, where only the core was extracted, the drawn switches, bias and buffer cost 0.2 to 1.2 dB of THD, add 3.0 to 3.4 nA of noise and take 0.5 to 0.6 degrees of phase margin. The function bench gave both selections within 0.1 dB of the zt35 above and at most 10.8 nA into the bus with oe low (sf at 85 °C). The least bandwidth is still at ss and 85 °C (77.3 MHz), the least THD is at ss, 85 °C with the passives low (−40.3 dBc), and the highest peaking, 1.10 dB at ff and 0 °C, leaves 0.40 dB to the row. zt35 reaches 61.91 dBΩ at ss and 85 °C, 0.59 dB inside its limit.
+
+After attempt 27 of the THD issue, ``make crossings`` ran the four benches on the five extracted blocks once more (13 min 30 s).
+
+=====================================  ========  =========  =========  ====  ======  ========  =========
+Crossing, attempt 27                   zt35      f3db       peaking    A0    PM      THD       noise
+                                       (dBΩ)     (MHz)      (dB)             (°)     (dBc)     (nA)
+=====================================  ========  =========  =========  ====  ======  ========  =========
+ss, 3.135 V, 85 °C                     61.93     76.4       0.58       45.9  60.5    −45.2     125.4
+ff, 3.465 V, 0 °C                      59.35     108.7      1.16       47.7  54.7    −45.8     97.4
+ff, 3.135 V, 85 °C                     59.56     89.4       0.73       38.2  58.6    −44.8     124.9
+sf, 3.135 V, 85 °C                     60.93     83.7       0.74       42.3  58.6    −42.2     123.8
+fs, 3.465 V, 0 °C                      60.72     99.1       1.04       53.2  55.8    −49.0     98.2
+ss, 3.135 V, 85 °C, passives low       59.39     88.3       0.61       37.0  59.5    −45.1     126.0
+ff, 3.465 V, 0 °C, passives high       61.92     92.7       0.96       59.3  56.7    −45.1     97.0
+=====================================  ========  =========  =========  ====  ======  ========  =========
+
+Every row holds, and THD is better than −42 dBc at every crossing. The least THD is at sf and 85 °C (−42.2 dBc), the least bandwidth at ss and 85 °C (76.4 MHz), and the highest peaking, 1.16 dB at ff and 0 °C, leaves 0.34 dB to the row. The function bench gave both selections within 0.1 dB of each other and at most 10.8 nA into the bus with oe low (sf at 85 °C).
