@@ -74,8 +74,16 @@ mismatch: $(EXTRACTED)
 
 DRAWN := input_select tia_core bias bus_buffer out_switch
 
-layout: $(ENVIRONMENT)
+# the five blocks, then the channel that places them
+layout: $(ENVIRONMENT) build/lvs/rx_channel.spice
 	@for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done
+	$(PYTHON) layout/rx_channel.py
+
+# the channel's netlist for lvs, without the wire and well capacitors, as
+# signoff's lvs fails on ideal elements
+build/lvs/rx_channel.spice: circuits/rx_channel.spice
+	@mkdir -p $(@D)
+	grep -v '^[cC]' $< > $@
 
 # magic's netlist of each block, and a copy with its parallel fingers merged for the channel
 extract: layout
@@ -90,9 +98,9 @@ $(EXTRACTED): $(ENVIRONMENT) $(wildcard layout/*.py) $(DRAWN:%=circuits/%.spice)
 	$(MAKE) --no-print-directory extract
 	touch $@
 
-# doc/BLOCK_layout.png, with the klayout module of the kit's python
+# doc/BLOCK_layout.png and doc/rx_channel_layout.png, with the klayout module of the kit's python
 picture: layout
-	@for block in $(DRAWN); do $(PYTHON_EXE) layout/plot.py $$block || exit 1; done
+	@for block in $(DRAWN) rx_channel; do $(PYTHON_EXE) layout/plot.py $$block || exit 1; done
 
 # the model bench at each corner, in parallel, then the long records of each model
 model: $(EXTRACTED)
@@ -107,7 +115,7 @@ model: $(EXTRACTED)
 datasheet: $(ENVIRONMENT)
 	$(PYTHON) -m spurfree.datasheet --run build/signoff/rx --model build/model --mismatch build/mismatch --doc doc
 
-test: $(EXTRACTED)
+test: $(EXTRACTED) build/lvs/rx_channel.spice
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
