@@ -8,7 +8,7 @@ ifneq ($(TEMP),)
 AT := --at temp=$(TEMP)
 endif
 
-.PHONY: gmid tia harmonics blocks crossings mismatch layout extract picture model datasheet test clean
+.PHONY: gmid tia harmonics blocks crossings mismatch layout extract abstract picture model datasheet test clean
 
 # the pinned packages, and the channel's benches, which simulate the merged extractions
 # signoff's posts run python3, so the environment goes first on the path
@@ -89,6 +89,17 @@ extract: layout
 $(EXTRACTED): $(ENVIRONMENT) $(wildcard layout/*.py) $(DRAWN:%=circuits/%.spice) $(DRAWN:%=signoff/%.toml)
 	$(MAKE) --no-print-directory extract
 	touch $@
+
+CELL ?= rx_channel
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# build/abstract/CELL.lef for placing the drawn cell, with magic's log beside it
+abstract: layout
+	@mkdir -p build/abstract
+	@CELL=$(CELL) GDS=build/layout/$(CELL).gds NETLIST=circuits/$(CELL).spice LEF=build/abstract/$(CELL).lef \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/abstract.tcl < /dev/null > build/abstract/$(CELL).log 2>&1 \
+	  || { cat build/abstract/$(CELL).log; exit 1; }
+	@grep '^wrote ' build/abstract/$(CELL).log
 
 # doc/BLOCK_layout.png, with the klayout module of the kit's python
 picture: layout
