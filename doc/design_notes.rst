@@ -160,7 +160,7 @@ The buffer itself was about −52 dBc into the bus capacitance, and the switch a
 
 With vbbf held, the switch set the rest. At ff its NMOS turns off inside the swing, and at ss the PMOS carries the whole swing with a body effect that changes its resistance by a factor of two. Wider devices were worse (PMOS 1600 µm: −54.0, −51.6 and −50.1 dBc at ss, tt and ff). The PMOS n-well on a, with the NMOS cut to 100 µm, gave −57.8, −59.8 and −56.6 dBc. The well cannot stay on a with oe low, because a bus driven above buf by another channel would forward-bias the PMOS drain junction. Two small PMOS therefore switch the well to a when enabled and to vdd when disabled (XMWA, XMWB). The bus current with oe low is now 4.0 nA at worst (function bench, ff).
 
-Buffer and switch together now give −57.6, −59.3 and −55.4 dBc at ss, tt and ff in the bus_buffer testbench, and −65.4, −60.0 and −55.3 dBc of HD2 in place (model bench of ``signoff run signoff/rx.toml``). The n-well junctions of MBF and of the switch's PMOS sit on buf and are not in the schematic, because the kit's PMOS model has no well terminal. They are read when bus_buffer and out_switch are drawn.
+Buffer and switch together now give −57.6, −59.3 and −55.4 dBc at ss, tt and ff in the bus_buffer testbench, and −65.4, −60.0 and −55.3 dBc of HD2 in place (model bench of ``signoff run signoff/rx.toml``). The n-well junctions of MBF and of the switch's PMOS sit on buf and are not in the schematic, because the kit's PMOS model has no well terminal. They are read when bus_buffer and out_switch are drawn. The in-place figures above came from the model's split with both blocks on their schematics, and the harmonic trace of the extracted channel later put the buffer's own HD2 at −49 to −50 dBc (Where THD is made).
 
 MCS drain headroom
 ~~~~~~~~~~~~~~~~~~
@@ -201,6 +201,8 @@ zt35       ff      59.61 dBΩ            0.09    59.43 to 59.77
 After the power-down devices (``make mismatch`` on a clean clone of 054c94c) the same run gave −41.22 dBc mean, σ 0.51 dB and −40.04 dBc at worst (sample 26) at ss, −41.73 dBc mean and −41.23 dBc at worst (sample 1) at ff, and zt35 from 61.44 to 61.98 dBΩ at ss and from 59.35 to 59.88 dBΩ at ff. The worst THD sample is still 1.0 dB inside −39 dBc. The extracted core gained devices, so a sample of the same seed need not draw the same mismatch as in the table above.
 
 Before attempts 20 to 24 the same run at ss gave a mean of −38.75 dBc, σ 0.80 dB and −36.68 dBc for sample 27. The spread at ss has nearly halved with the headroom, and the worst sample is 1.2 dB inside the −39 dBc that the design set itself.
+
+After attempt 27 of the THD issue the same run on all five extracted blocks (``make mismatch`` of ecf4884) gave a mean of −43.51 dBc, σ 0.85 dB and −41.25 dBc for sample 31 at ss, and a mean of −41.24 dBc, σ 0.39 dB and −40.48 dBc for sample 17 at ff. zt35 spreads by σ 0.11 dB at both corners.
 
 Power-down
 ----------

@@ -24,27 +24,28 @@ The figures below come from `signoff run signoff/rx.toml` in CI on a clean clone
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.74 | 61.69 | 59.59 | extracted blocks |
-| Upper −3 dB frequency | ≥ 60 MHz | 94.7 | 91.0 | 93.3 | extracted blocks |
-| Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 77.3 | | extracted blocks |
-| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.93 | 0.81 | 0.85 | extracted blocks |
-| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −43.2 | −41.0 | −40.9 | extracted blocks |
-| Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.003 | 1.005 | 1.004 | extracted blocks |
-| Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 109 | 101 | 127 | extracted blocks |
+| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.79 | 61.71 | 59.67 | extracted blocks |
+| Upper −3 dB frequency | ≥ 60 MHz | 93.7 | 89.7 | 92.8 | extracted blocks |
+| Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 76.4 | | extracted blocks |
+| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.95 | 0.78 | 0.93 | extracted blocks |
+| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −47.6 | −43.3 | −41.4 | extracted blocks |
+| Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.003 | 1.004 | 1.004 | extracted blocks |
+| Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 106 | 99 | 123 | extracted blocks |
 | Isolation of the unselected element, worse selection | ≤ −40 dB | −73.4 | −73.3 | −73.7 | extracted blocks |
-| Supply power, idle | ≤ 40 mW at tt | 32.3 | | | extracted blocks |
-| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.73 to 60.78 | 61.69 to 61.77 | 59.58 to 59.61 | extracted blocks |
-| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.59 to 60.88 | 61.55 to 61.83 | 59.44 to 59.73 | extracted blocks |
-| THD over mismatch | ≤ −36 dBc | −43.5 to −42.7 | −41.6 to −40.4 | −41.2 to −40.4 | extracted blocks |
+| Supply power, idle | ≤ 40 mW at tt | 31.8 | | | extracted blocks |
+| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.79 to 60.86 | 61.72 to 61.84 | 59.67 to 59.70 | extracted blocks |
+| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.62 to 60.94 | 61.55 to 61.87 | 59.49 to 59.82 | extracted blocks |
+| THD over mismatch | ≤ −36 dBc | −47.7 to −46.8 | −44.5 to −42.3 | −41.6 to −40.8 | extracted blocks |
 | Bus current with oe low | ≤ 1000 nA | 1.4 | 1.5 | 5.0 | extracted blocks |
-| Supply and iref current in power-down | ≤ 10 µA | 0.068 | 0.071 | 0.082 | extracted blocks |
-| Wake-up from power-down | ≤ 5 µs | 3.00 | 3.25 | 2.75 | extracted blocks |
-| Bus current in power-down | ≤ 1000 nA | 5.4 | 5.0 | 5.8 | extracted blocks |
-| Model minus transistors, zt35 | −0.5 to 0.5 dB | −0.26 | −0.27 | −0.26 | model |
-| Upper −3 dB frequency of the model | ≥ 60 MHz | 99.6 | 95.6 | 98.3 | model |
-| THD over a long record, stretch | ≤ −46 dBc | −42.4 | −38.9 | −42.3 | model |
-| Dynamic range, stretch | ≥ 66 dB | 69.6 | 69.3 | 69.4 | model |
-| Model minus transistors, THD, stretch | −3 to 3 dB | 0.8 | 2.2 | −1.4 | model |
+| Supply and iref current in power-down | ≤ 10 µA | 0.049 | 0.052 | 0.062 | extracted blocks |
+| Wake-up from power-down | ≤ 5 µs | 3.05 | 3.35 | 2.80 | extracted blocks |
+| Bus current in power-down | ≤ 1000 nA | 5.5 | 5.1 | 6.0 | extracted blocks |
+| Model minus transistors, zt35 | −0.5 to 0.5 dB | −0.27 | −0.27 | −0.26 | model |
+| Upper −3 dB frequency of the model | ≥ 60 MHz | 97.9 | 93.6 | 96.9 | model |
+| THD over a long record, stretch | ≤ −46 dBc | −45.9 | −39.9 | −44.9 | model |
+| Dynamic range, stretch | ≥ 66 dB | 69.8 | 69.5 | 69.6 | model |
+| Model minus transistors, THD, stretch | −3 to 3 dB | 1.7 | 3.4 | −3.6 | model |
+| Model's buffer and switch HD2 minus the trace | −2 to 2 dB | −0.08 | −0.28 | −0.19 | model |
 
 The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 19 devices and 8 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (57.6, 59.4 and 57.6 degrees at tt, ss and ff, at least 45 required). The core measures 157.4 × 166.0 µm (26,128 µm²), with the follower's deep n-well inside that outline.
 
@@ -59,11 +60,11 @@ The other four blocks are drawn as well, and each ends SIGNOFF PASS alone (`sign
 | out_switch | 73.5 × 65.3 | 4,801 | on-resistance over the bus range, 16.2, 19.4, 15.2 Ω (≤ 40) |
 | sum | | 79,791 | without the wiring between blocks |
 
-The loop gain at low frequency (A0) is 46, 53 and 37 at tt, ss and ff, with a phase margin of 56.5, 57.9 and 57.0 degrees at a crossover of 61 to 64 MHz (ac bench, extracted blocks). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
+The loop gain at low frequency (A0) is 49, 56 and 39 at tt, ss and ff, with a phase margin of 56.7, 58.5 and 56.6 degrees at a crossover of 62 to 64 MHz (ac bench, extracted blocks). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
 
 The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.24 to 0.25 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
 
-The worst THD over corners is −40.9 dBc (ff) and over the locked mismatch samples −40.4 dBc. 40 samples at ss and at ff (`make mismatch` of 6ed5d97) give −40.1 dBc at worst (ss, sample 31). The design's own target of −42 dBc at every corner is missed by 1.0 dB at ss and 1.1 dB at ff after five recorded attempts, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and doc/design_notes.rst records the attempts. The buffer and output switch give −55 dBc of HD2 or better in place at every corner. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there (design notes).
+The worst THD over corners is −41.4 dBc (ff) and over the locked mismatch samples −40.8 dBc (ff). 40 samples at ss and at ff (`make mismatch` of ecf4884) give −41.3 dBc at worst at ss (sample 31) and −40.5 dBc at ff (sample 17). The design's own target of −42 dBc at every corner is met at tt and ss and missed by 0.6 dB at ff after attempts 20 to 27, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and doc/design_notes.rst records the attempts. The harmonic trace of the extracted channel (`make harmonics`, design notes, Where THD is made) shows where THD is made. At tt and ss the native follower's own HD2 cancels part of the MCS drain's, and HD2 at tia_out is −61.1 and −46.3 dBc. At ff the two add, to −44.0 dBc. The bus buffer adds −52.0, −52.1 and −51.0 dBc of HD2 of its own in place at tt, ss and ff, and the output switch −58.1, −56.3 and −64.0 dBc, and HD3 at the bus is −49.4, −47.7 and −47.6 dBc. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there, with THD of −42.2 dBc at worst (sf, 85 °C, design notes).
 
 ## Use
 
