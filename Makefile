@@ -85,25 +85,30 @@ build/lvs/rx_channel.spice: circuits/rx_channel.spice
 	@mkdir -p $(@D)
 	grep -v '^[cC]' $< > $@
 
-# magic's netlist of each block and of the whole channel, flat, each with a copy whose
-# parallel fingers are merged for simulation
+# magic's netlist of each block, and a copy with its parallel fingers merged for the channel
 extract: layout
 	@for block in $(DRAWN); do \
 	  signoff extract signoff/$$block.toml || exit 1; \
 	  $(PYTHON) -m spurfree.merge build/extracted/$$block.spice --layout build/layout/$$block.gds \
 	    --out build/extracted/$$block.merged.spice || exit 1; \
 	done
+
+# the drawn channel, flat, apart from its blocks: a fault planted in a block is drawn and
+# extracted on its own, and may short to the channel's wiring over it
+CHANNEL := build/extracted/rx_channel.merged.spice
+
+$(CHANNEL): $(EXTRACTED) circuits/rx_channel.spice signoff/rx_channel.toml build/lvs/rx_channel.spice
 	signoff extract signoff/rx_channel.toml rx_channel -D merged=
 	$(PYTHON) -m spurfree.merge build/extracted/rx_channel.spice --layout build/layout/rx_channel.gds \
-	  --out build/extracted/rx_channel.merged.spice
+	  --out $@
 
 # the wire section of circuits/rx_channel.spice, from the channel's extraction less its blocks'
-wires: $(EXTRACTED)
+wires: $(CHANNEL)
 	$(PYTHON) -m spurfree.wires build/extracted/rx_channel.spice --channel circuits/rx_channel.spice \
 	  $(DRAWN:%=--block build/extracted/%.spice)
 
 # drawn and extracted again only when a block's drawing, netlist or configuration changed
-$(EXTRACTED): $(ENVIRONMENT) $(wildcard layout/*.py) $(DRAWN:%=circuits/%.spice) $(DRAWN:%=signoff/%.toml) signoff/rx_channel.toml
+$(EXTRACTED): $(ENVIRONMENT) $(wildcard layout/*.py) $(DRAWN:%=circuits/%.spice) $(DRAWN:%=signoff/%.toml)
 	$(MAKE) --no-print-directory extract
 	touch $@
 
@@ -111,7 +116,7 @@ CELL ?= rx_channel
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # build/abstract/CELL.lef for placing the drawn cell, with magic's log beside it
-abstract: $(EXTRACTED)
+abstract: $(CHANNEL)
 	@mkdir -p build/abstract
 	@CELL=$(CELL) GDS=build/layout/$(CELL).gds NETLIST=circuits/$(CELL).spice LEF=build/abstract/$(CELL).lef \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/abstract.tcl < /dev/null > build/abstract/$(CELL).log 2>&1 \
@@ -135,7 +140,7 @@ model: $(EXTRACTED)
 datasheet: $(ENVIRONMENT)
 	$(PYTHON) -m spurfree.datasheet --run build/signoff/rx --model build/model --mismatch build/mismatch --doc doc
 
-test: $(EXTRACTED) build/lvs/rx_channel.spice abstract
+test: $(CHANNEL) abstract
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

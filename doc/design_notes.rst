@@ -345,6 +345,42 @@ The trace of attempt 27 shows why ff stays short. At tt and ss the follower's ow
 
 The model after attempt 27 reads −45.88, −39.91 and −44.93 dBc against the transistors' −47.62, −43.26 and −41.36 dBc (model bench, ``signoff sim signoff/rx.toml model`` at each corner), so thd_model misses −46 dBc at tt by 0.1 dB, and its error row reads 1.7, 3.4 and −3.6 dB against ±3 dB. The buffer's part still agrees within 0.3 dB of the trace (model_buffer_hd2). The error is the core's part. The model takes the core's harmonics open-loop and divides them by 1 + T at their own frequency. The crossover lies at 63 to 65 MHz, so at 70 MHz T is about 0.9 at −120 degrees and 1 + T is below 1 in magnitude: the loop does not reduce HD2 there, and the closed-loop HD2 is a difference of nearly equal phasors, which the model's fitted loop places within a few degrees but not within the 1 dB that such a difference needs. The row is a stretch row of the project's own and gates nothing. It stays printed as missed.
 
+Channel drawn as one cell
+-------------------------
+
+layout/rx_channel.py places the five blocks in 598.6 × 244.0 µm. tia_core is turned upside down at the lower left, so its input column and feedback pair face input_select, which sits above it with its tia_in pad over that column. bus_buffer is turned upside down beside the core, with its input at the top, and bias above it is mirrored so its outputs face the core. The vertical runs between the core and the other blocks share a 10 µm channel on met3, and their crossings go on met4. The column bus and vss run on met4 and vdd on met5 from the bottom edge to the top edge, and met5 straps feed the blocks from the rails across the bus.
+
+``signoff run signoff/rx_channel.toml`` first failed because a configuration of kind analog needs a row of its own, and signoff's extraction of the channel then refused to run while the configuration named a merged netlist that did not exist yet. The row drawn_zt35 simulates the channel's flat extraction with its fingers merged (benches/drawn/rx_channel.sp), and make extracts the channel with ``-D merged=``, which takes the merged netlist out of the configuration for that one command. The LVS schematic is circuits/rx_channel.spice without its capacitors, which make writes into build/lvs/, because signoff's LVS fails on ideal elements.
+
+Two planted faults of the blocks, drain_plate_over_vdd and mbs_one_finger, short to the channel's wiring over their block when the channel is extracted (``the ports pd and vdd are shorted`` and ``the ports bus and vss are shorted`` on patched copies). Their configuration, signoff/rx.toml, simulates the blocks' own extractions, so the channel is extracted by a make target of its own, which the faults' ``make layout extract`` does not run. Each fault is still caught by its row on the blocks.
+
+spurfree/wires.py takes the channel's flat extraction, subtracts the capacitances of each block's own extraction with its nets renamed as the channel names them, and writes what is left into the wire section of circuits/rx_channel.spice (``make wires``). Couplings between the channel's own nets stay as they are, a channel net's coupling to a net inside a block goes to vss, and 2.05 fF between nets inside blocks, from vss to nets inside blocks and in couplings under 0.1 fF is left out. The drawn wires are far lighter than the estimates they replace:
+
+========  ==========  ==============================  ==========
+Net       Estimate    Extracted, to the supplies      In all
+========  ==========  ==============================  ==========
+tia_in    60 fF       3.9 fF                          5.5 fF
+tia_out   60 fF       15.2 fF                         33.1 fF
+buf       120 fF      4.1 fF                          5.0 fF
+vbp       40 fF       10.3 fF                         23.7 fF
+vbb       40 fF       28.1 fF                         32.0 fF
+bus       none        56.7 fF                         59.1 fF
+========  ==========  ==============================  ==========
+
+tia_in couples to the bus and to buf by less than 0.1 fF, and to tia_out by 0.14 fF. The rx table's benches at tt, ss and ff (``signoff sim signoff/rx.toml ac thd isolation``) moved as follows when the estimates gave way to the extracted wires:
+
+=====================  ============================  ============================
+Figure                 estimates (tt, ss, ff)        extracted wires (tt, ss, ff)
+=====================  ============================  ============================
+zt35 (dBΩ)             60.787, 61.712, 59.669        60.789, 61.714, 59.670
+f3db (MHz)             93.71, 89.71, 92.75           93.71, 89.73, 92.74
+peaking (dB)           0.946, 0.778, 0.930           0.949, 0.782, 0.932
+THD (dBc)              −47.62, −43.26, −41.36        −47.59, −43.36, −41.30
+isolation (dB)         −73.41, −73.28, −73.66        −73.37, −73.25, −73.62
+=====================  ============================  ============================
+
+No figure moved by more than 0.1 dB, because the estimates had been placed on nets that the blocks' own extractions already load with hundreds of femtofarads.
+
 Corners and crossings
 ---------------------
 

@@ -302,6 +302,8 @@ def write(arguments):
     measured = values(run / "spec" / "values.csv")
     verdict = report(run / "report.json")
     blocks = {block: report(Path(arguments.blocks) / block / "report.json") for block in DRAWN}
+    channel = report(Path(arguments.blocks) / "rx_channel" / "report.json")
+    channel_values = values(Path(arguments.blocks) / "rx_channel" / "spec" / "values.csv")
     records_path = folder / "records.json"
     if not records_path.is_file():
         raise DatasheetError(f"{records_path} is missing; run make model first")
@@ -392,7 +394,7 @@ def write(arguments):
                                 f"{number(result['greatest'])}", worst_text))
 
     faults = []
-    for name, check in (("rx", verdict), *blocks.items()):
+    for name, check in (("rx", verdict), *blocks.items(), ("rx_channel", channel)):
         for item in check["checks"].get("faults", {}).get("items", []):
             faults.append((item["name"], f"signoff/{name}.toml", caught_by(item)))
 
@@ -402,7 +404,19 @@ def write(arguments):
         areas[block] = found["figures"].get(f"{block}.area_um2")
         if areas[block] is None:
             raise DatasheetError(f"the {block} run has no area figure")
-    layout = []
+    channel_area = channel["figures"].get("rx_channel.area_um2")
+    if channel_area is None:
+        raise DatasheetError("the rx_channel run has no area figure")
+    drawn_zt35 = channel_values.get("drawn_zt35")
+    if not drawn_zt35:
+        raise DatasheetError("the rx_channel run has no drawn_zt35 row")
+    layout = [
+        ".. figure:: rx_channel_layout.png",
+        "",
+        f"   rx_channel as drawn by layout/rx_channel.py, {number(channel_area, 5)} µm², "
+        f"SIGNOFF {channel['verdict']} (make picture).",
+        "",
+    ]
     for block in DRAWN:
         layout += [
             f".. figure:: {block}_layout.png",
@@ -442,7 +456,7 @@ def write(arguments):
         f"The table is read from ``signoff run signoff/rx.toml`` ({run}/spec/values.csv) of {made}, whose "
         f"verdict was SIGNOFF {verdict['verdict']}. Every transistor figure simulates the five drawn blocks "
         "extracted from their layout, with the parallel fingers of each extraction merged into one device "
-        "(make extract), and estimated loads for the wires between blocks. The model figures come from the model bench of the same run. The worst value and its "
+        "(make extract), and the wires between blocks as extracted from the drawn channel (make wires). The model figures come from the model bench of the same run. The worst value and its "
         "margin are taken over every corner and sample, and a negative margin is a miss.",
         "",
         table(("Row", "Limit", "Worst", "Where", "Margin", "Unit", "Source"), results),
@@ -529,10 +543,19 @@ def write(arguments):
         "Layout",
         "======",
         "",
+        "The channel is one cell, rx_channel, which places the five blocks and draws the wires between "
+        "them as straight runs (layout/rx_channel.py). The column bus, vss and vdd run through it from its "
+        "bottom edge to its top edge, so channels stacked in one column connect by abutment. It is judged "
+        f"by ``signoff run signoff/rx_channel.toml`` of the same commit (SIGNOFF {channel['verdict']}): zero "
+        "DRC errors, an LVS match of the whole channel, the lef check of its abstract (make abstract) and "
+        "the transimpedance at 35 MHz on its flat extraction, "
+        + ", ".join(f"{number(value)} dBΩ at {where}" for where, value in drawn_zt35)
+        + ". The wire capacitances between blocks in circuits/rx_channel.spice come from that extraction "
+        "(make wires).",
+        "",
         "Every block is drawn by a gdstk script of its own and judged alone by "
         "``signoff run signoff/BLOCK.toml``, whose areas and verdicts are those below. The five take "
-        f"{number(sum(areas.values()), 5)} µm² without the wiring between them, which is estimated until "
-        "the channel is drawn as one cell.",
+        f"{number(sum(areas.values()), 5)} µm² without the wiring between them.",
         "",
         *layout,
         "Planted faults",

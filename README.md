@@ -20,7 +20,7 @@ pd powers the channel down. Both elements are then held at vss by their shunt sw
 
 ## Results
 
-The figures below come from `signoff run signoff/rx.toml` in CI on a clean clone, with all five blocks drawn and extracted, and agree with doc/datasheet.rst, which `make datasheet` writes from the same run with the worst value and margin of every row, the model's parameters and the curves. Each block's extracted netlist, with its parallel fingers merged into one device (build/extracted/BLOCK.merged.spice, written by `make extract`), is simulated in place of its schematic. The wires between blocks are estimates in rx_channel, and so is the part of the follower's p-well junction that extraction leaves out. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
+The figures below come from `signoff run signoff/rx.toml` in CI on a clean clone, with all five blocks drawn and extracted, and agree with doc/datasheet.rst, which `make datasheet` writes from the same run with the worst value and margin of every row, the model's parameters and the curves. Each block's extracted netlist, with its parallel fingers merged into one device (build/extracted/BLOCK.merged.spice, written by `make extract`), is simulated in place of its schematic. The wires between blocks are the capacitances that the drawn channel's extraction adds to its blocks (`make wires`), and the part of the follower's p-well junction that extraction leaves out is an estimate. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -75,20 +75,35 @@ make tia CORNER=ss TEMP=0    # ac, noise and a 35 MHz transient of the whole cha
 make test                    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-On a fresh clone either command first makes the Python environment build/venv with the packages pinned in requirements.txt, and draws and extracts the five blocks. Both steps are repeated only when requirements.txt or a block's drawing, netlist or configuration changes.
+On a fresh clone either command first makes the Python environment build/venv with the packages pinned in requirements.txt, and draws and extracts the five blocks. Both steps are repeated only when requirements.txt or a block's drawing, netlist or configuration changes. `make test` also extracts the whole channel and writes its abstract.
 
-`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make harmonics CORNER=tt` runs the THD transient and prints the harmonics at every node from tia_in to the bus and those that each stage adds itself (build/harmonics/CORNER), outside CI. `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test`, `make model` and `make mismatch`, writes doc/datasheet.rst and its plots from those runs. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws the five blocks into build/layout/BLOCK.gds, `make extract` checks and extracts each through signoff, and `make picture` redraws doc/BLOCK_layout.png for each. `make mismatch` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff (build/mismatch), outside CI. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
+`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make harmonics CORNER=tt` runs the THD transient and prints the harmonics at every node from tia_in to the bus and those that each stage adds itself (build/harmonics/CORNER), outside CI. `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test`, `make model` and `make mismatch`, writes doc/datasheet.rst and its plots from those runs. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws the five blocks into build/layout/BLOCK.gds and the channel that places them into build/layout/rx_channel.gds, `make extract` checks and extracts each block through signoff, and `make picture` redraws doc/BLOCK_layout.png for each block and for the channel. `make wires` extracts the whole channel flat and rewrites the wire section of circuits/rx_channel.spice from it, and `make abstract` writes its LEF abstract build/abstract/rx_channel.lef with Magic. `make mismatch` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff (build/mismatch), outside CI. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
 
-The tools are ngspice 45, Magic, netgen and KLayout, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout pictures doc/BLOCK_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run checks for the tools and the kit, runs `make test` on its clean clone, rebuilds the device tables and sizes, and runs `make tia CORNER=tt` on a second fresh clone.
+The tools are ngspice 45, Magic, netgen, KLayout and xschem, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout pictures doc/BLOCK_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run checks for the tools and the kit, runs `make test` on its clean clone, rebuilds the device tables and sizes, and runs `make tia CORNER=tt` on a second fresh clone.
 
 The channel holds no clocked or synthesised logic: sel, oe and pd are static pins, decoded by inverters and NOR gates inside input_select, out_switch and bias. The logic parts of the sign-off check (self-checking bench, reset test in Icarus, OpenROAD flow and logic fault) therefore do not apply.
 
-![tia_core layout](doc/tia_core_layout.png)
 
 ![input_select layout](doc/input_select_layout.png)
 ![bias layout](doc/bias_layout.png)
 ![bus_buffer layout](doc/bus_buffer_layout.png)
 ![out_switch layout](doc/out_switch_layout.png)
+
+## The channel as one cell
+
+![rx_channel layout](doc/rx_channel_layout.png)
+
+rx_channel places the five blocks in 598.6 × 244.0 µm (146,060 µm²) and draws the wires between them as straight metal runs (layout/rx_channel.py). tia_core sits at the lower left, upside down, with input_select above it, so tia_in is one met3 strap of about 31 µm from the switches onto the feedback capacitor. bus_buffer lies upside down along the bottom with bias above it, and out_switch sits at the right end. The column bus, vss and vdd run straight from the bottom edge to the top edge, so channels stacked in one column connect by abutment. The cell fits the pitch of the array in "Transimpedance Amplifier for Integrated 3D Ultrasound Biomicroscope Applications" (section III.B), 600 µm wide under two 600 µm elements.
+
+| Pin | Metal | Position (µm from the lower left corner) |
+|---|---|---|
+| ele0, ele1 | met5 | pads of 10 × 14.4 over input_select, centred at (52.1, 186.4) and (150.9, 186.4) |
+| bus | met4 | vertical run 6 wide at x 486.9 to 492.9, bottom edge to top edge |
+| vss | met4 | vertical rail 12 wide at x 562.6 to 574.6, bottom edge to top edge |
+| vdd | met5 | vertical rail 16 wide at x 582.6 to 598.6, bottom edge to top edge |
+| oe, iref, pd, sel | met4 | left edge, 0.8 wide, at y 46.3, 109.0, 126.5 and 215.9 |
+
+`signoff run signoff/rx_channel.toml` judges the drawn channel: zero DRC errors, an LVS match of its 69 devices and 9 ports against circuits/rx_channel.spice without its capacitors, the lef check of its abstract, and the transimpedance at 35 MHz on its flat merged extraction, 60.78, 61.71 and 59.66 dBΩ at tt, ss and ff (row drawn_zt35, 57.5 to 62.5 dBΩ). That extraction leaves out the estimate of the follower's p-well junction, and it reads within 0.01 dB of the zt35 row of the rx table, which holds the estimate. circuits/rx_channel.sym is the channel's xschem symbol, with its pins in the subcircuit's order. In the LEF, each pin covers the piece of its metal under its label, and the rest of the metal lies under obstructions.
 
 ## Pins
 
@@ -106,13 +121,13 @@ The channel holds no clocked or synthesised logic: sel, oe and pd are static pin
 
 | Path | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block, and the top level rx_channel |
+| circuits/ | one hand-written SPICE subcircuit a block, the top level rx_channel with its wire capacitances written by spurfree/wires.py, and its xschem symbol |
 | benches/ | one ngspice deck a row of the specification, the core's loop bench, the loop-gain block that it shares with the ac bench, and the crossings configuration; benches/blocks/ holds the block testbenches and their configuration, benches/model/ the block decks of the model bench, benches/drawn/ the decks of each drawn block's own row |
 | spurfree/ | raw-file reader, harmonic extraction, noise integration and the noise budget, run as the benches' post scripts; the channel's model, its bench, its long records and the datasheet generator |
 | gmid/ | device sweeps and the sizing script |
-| layout/ | one gdstk script a block, the device, tap, via, resistor and MIM helpers that they share (parts.py), and the plot script |
-| signoff/ | the sign-off configurations of the channel (rx) and of each drawn block, the locked limits and the pending list |
-| doc/ | datasheet and its plots (generated), design review, design notes, the generated sizing table and a layout picture of each block |
+| layout/ | one gdstk script a block and one for the channel, the device, tap, via, resistor and MIM helpers that they share (parts.py), the plot script and the Magic script of the abstract |
+| signoff/ | the sign-off configurations of the channel's rows (rx), of the drawn channel (rx_channel) and of each drawn block, the locked limits and the pending list |
+| doc/ | datasheet and its plots (generated), design review, design notes, the generated sizing table and a layout picture of each block and of the channel |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 
 The reference for the channel is X. Huang, H.-K. Cha, D. Zhao, B. Guo, M. Je and H. Yu, "Transimpedance Amplifier for Integrated 3D Ultrasound Biomicroscope Applications", International Journal of Electrical, Electronic and Communication Sciences, vol. 6, no. 9, 2012, sections II and III.
