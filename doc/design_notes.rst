@@ -182,7 +182,7 @@ Isolated p-well of the follower
 
 No rule of Magic's full set or of the kit's KLayout deck keeps the 5 V native NMOS out of a p-well isolated by deep n-well, and Magic extracts its body as the p-well node. layout/tia_core.py draws the deep n-well under the follower's array, an n-well ring over its edge with an n+ tap ring on vdd, and the p-well taps on out. The ring lies 1.33 µm from the load's n-well, under the 4.5 µm that Magic asks between deep n-well and another n-well, so the gap is filled and the ring joins the load's well on vdd. The wider array at l = 1.8 µm first put RD 0.3 µm from MLC (Magic's li.3, nwell.2a and tap rules). RD is now centred in its gap. The block keeps its 158.5 × 166.0 µm, and the MCS drain net holds 487.5 fF of wiring against 435.4 fF before, from the longer gate bars (extracted netlist).
 
-The p-well is about 1500 µm² with 160 µm of edge. Magic gives it 120 aF/µm² to the deep n-well as a linear capacitance, and the kit's junction data give about 0.38 pF at 2 V of reverse bias. The difference, 0.2 pF from tia_out to vdd, is an estimate in rx_channel beside the wire estimates, and the model's core deck reads it from there. The kit's parasitic diode for this junction (sky130_fd_pr__model__parasitic__diode_pw2dn) cannot stand in a transient. With area = 2500 and perim = 210 it gave 0.62 pF in .ac, but a 28 µA mean current and heavily distorted peaks under a 1.6 to 2.6 V reverse sine, because its series resistance scales to about 0.4 pΩ at that area. On tia_out it made THD −23 to −29 dBc. A copy of the model without the series resistance, applied to the extracted core, cost at most 0.2 dB of THD and 0.05 dB of peaking. The review of the change is case L19 to L21 in the design review.
+The p-well is about 1500 µm² with 160 µm of edge. Magic gives it 120 aF/µm² to the deep n-well as a linear capacitance, and the kit's junction data give about 0.38 pF at 2 V of reverse bias. The difference, 0.2 pF from tia_out to vdd, is an estimate in rx_channel beside the wire capacitors, and the model bench puts it into its core deck from there. The kit's parasitic diode for this junction (sky130_fd_pr__model__parasitic__diode_pw2dn) cannot stand in a transient. With area = 2500 and perim = 210 it gave 0.62 pF in .ac, but a 28 µA mean current and heavily distorted peaks under a 1.6 to 2.6 V reverse sine, because its series resistance scales to about 0.4 pΩ at that area. On tia_out it made THD −23 to −29 dBc. A copy of the model without the series resistance, applied to the extracted core, cost at most 0.2 dB of THD and 0.05 dB of peaking. The review of the change is case L19 to L21 in the design review.
 
 Longer mismatch run
 ~~~~~~~~~~~~~~~~~~~
@@ -228,7 +228,7 @@ The first powerdown bench read 50 µA in power-down. The chip's mirror was fed f
 Model
 -----
 
-spurfree/model.py solves the closed loop from block runs of the same corner, which the model bench (spurfree/modelbench.py) makes through the corner's header and cells. benches/model/core.sp holds the extracted core with the bias block, the bus buffer, the output switch, the bus load and the channel's wire estimates, and drives tia_in through 1 F, so the loop through RF still sets every DC level. One ac run with tia_in driven and one with a current into tia_out give the two-port, the loaded gain A and the buffer's gain, a current into the bus gives the buffer's output resistance, two .noise runs give the densities at tia_out and at the bus, and a 35 MHz transient at the drive that gives 1 Vpp on the bus gives the harmonics. benches/model/select.sp gives the switch's two-port with both of its sides at the level of tia_in. The bench then runs benches/ac.sp and benches/thd.sp unchanged for the transistors' zt35 and THD.
+spurfree/model.py solves the closed loop from block runs of the same corner, which the model bench (spurfree/modelbench.py) makes through the corner's header and cells. benches/model/core.sp holds the extracted core with the bias block, the bus buffer, the output switch, the bus load and the channel's wire capacitors, and drives tia_in through 1 F, so the loop through RF still sets every DC level. One ac run with tia_in driven and one with a current into tia_out give the two-port, the loaded gain A and the buffer's gain, a current into the bus gives the buffer's output resistance, two .noise runs give the densities at tia_out and at the bus, and a 35 MHz transient at the drive that gives 1 Vpp on the bus gives the harmonics. benches/model/select.sp gives the switch's two-port with both of its sides at the level of tia_in. The bench then runs benches/ac.sp and benches/thd.sp unchanged for the transistors' zt35 and THD.
 
 A is fitted from 10 MHz to 1 GHz with one zero and two poles, and the gate capacitance from the same range with the Miller part behind a pole of its own (36 MHz at tt). RF is taken at 1 kHz, where it is the resistor alone. The real part of the feedback admittance at 35 MHz reads 1.5 % lower, through the follower's capacitances, and that accounts for 0.11 dB of the −0.15 dB by which the model reads low at every corner. The fitted A accounts for 0.05 dB. With the follower's body on its source (attempt 21 of the THD table) the real part at 35 MHz reads 2.3 % lower (1109 against 1084 Ω at tt, model bench), and the model reads 0.24 to 0.25 dB low at every corner, with the estimate of the well junction in its core deck (``signoff run signoff/rx.toml``). The locked row allows 0.5 dB, so the model was left as it is.
 

@@ -29,18 +29,25 @@ class BenchError(Exception):
     pass
 
 
-def wire_parameters(channel=CHANNEL):
-    """The channel's capacitance estimates (wires, and the junctions that extraction leaves out), as
-    .param lines for the block decks that hold the same nets."""
+# the core deck's names for the channel's nets; a net that the deck leaves out is held at vss
+CORE_NETS = {"tia_in": "in", "tia_out": "out", "buf": "buf", "bus": "bus", "vbp": "vbp", "vbpc": "vbpc",
+             "vbn": "vbn", "vbb": "vbb", "pd": "pd", "oe": "oe", "iref": "iref", "vdd": "vdd", "vss": "vss"}
+
+
+def wire_lines(channel=CHANNEL, nets=CORE_NETS):
+    """The channel's capacitors (the wires between blocks, and the junction that extraction leaves
+    out) on the block deck's own nets."""
     lines = []
     for line in channel.read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower().startswith(("cw_", "cj_")):
             if len(fields) != 4:
-                raise BenchError(f"cannot read the estimate '{line}'")
-            lines.append(f".param {fields[0].lower()}={fields[3]}")
+                raise BenchError(f"cannot read the capacitor '{line}'")
+            first, second = (nets.get(net, "vss") for net in fields[1:3])
+            if first != second:
+                lines.append(f"{fields[0].lower()} {first} {second} {fields[3]}")
     if not lines:
-        raise BenchError(f"{channel} holds no wire estimates")
+        raise BenchError(f"{channel} holds no wire capacitors")
     return lines
 
 
@@ -50,8 +57,9 @@ def spice_init(config):
     return ["set num_threads=1", "set norefvalue"] + list(settings.get("spice", {}).get("init", []))
 
 
-def compose(deck, header, netlist, parameters=()):
-    """The deck with the corner's header and cells in front, and its own includes made absolute."""
+def compose(deck, header, netlist, preamble=()):
+    """The deck with the corner's header, its cells and the preamble's lines in front, and its own
+    includes made absolute."""
     title, _, body = deck.read_text().partition("\n")
     body = re.sub(
         r"^\.include\s+(\S+)",
@@ -59,7 +67,7 @@ def compose(deck, header, netlist, parameters=()):
         body,
         flags=re.MULTILINE | re.IGNORECASE,
     )
-    lines = [title, f".include {header}", f".include {netlist}", *parameters]
+    lines = [title, f".include {header}", f".include {netlist}", *preamble]
     return "\n".join(lines) + "\n" + body
 
 
@@ -105,7 +113,7 @@ def raw(folder, name):
 
 def simulate(folder, header, netlist, config):
     (folder / ".spiceinit").write_text("\n".join(spice_init(config)) + "\n")
-    wires = wire_parameters()
+    wires = wire_lines()
 
     core_log = run(folder, "core", compose(DECKS / "core.sp", header, netlist, wires))
     tia_in = printed(core_log, "v(in)")

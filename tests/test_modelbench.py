@@ -22,14 +22,16 @@ def test_printed_value_missing_or_twice_or_garbled():
         modelbench.printed("v(in) = nothing\n", "v(in)")
 
 
-def test_wire_estimates(tmp_path):
+def test_wires_on_the_core_deck_nets(tmp_path):
     channel = tmp_path / "channel.spice"
-    channel.write_text(".subckt rx_channel a b\nxsel a b input_select\ncw_tia_in tia_in vss 60f\n"
+    channel.write_text(".subckt rx_channel a b\nxsel a b input_select\ncw_tia_in_vss tia_in vss 3.9f\n"
+                       "cw_ele0_tia_in ele0 tia_in 0.37f\ncw_sel_vss sel vss 7.2f\n"
                        "cj_well tia_out vdd 0.2p\n.ends\n")
-    assert modelbench.wire_parameters(channel) == [".param cw_tia_in=60f", ".param cj_well=0.2p"]
+    assert modelbench.wire_lines(channel) == ["cw_tia_in_vss in vss 3.9f", "cw_ele0_tia_in vss in 0.37f",
+                                              "cj_well out vdd 0.2p"]
     channel.write_text(".subckt rx_channel a b\n.ends\n")
     with pytest.raises(BenchError):
-        modelbench.wire_parameters(channel)
+        modelbench.wire_lines(channel)
 
 
 def test_composed_deck(tmp_path):

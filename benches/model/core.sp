@@ -9,13 +9,8 @@ xbias iref pd vbp vbpc vbb vbn vdd vss bias
 xbuf out buf vbb vdd vss bus_buffer
 xoe buf bus oe pd vdd vss out_switch
 
-* wire estimates of the channel on these nets
-cw_tia_in in vss {cw_tia_in}
-cw_tia_out out vss {cw_tia_out}
-cw_buf buf vss {cw_buf}
-cw_bias vbp vss {cw_bias}
-cw_bias_bus vbb vss {cw_bias_bus}
-cj_follower_well out vdd {cj_follower_well}
+* the channel's wire capacitors and the follower's well junction on these nets are put in
+* front of the deck by the model bench, from circuits/rx_channel.spice
 
 * bus load, noiseless as in the noise bench
 cbus bus 0 3.2p
