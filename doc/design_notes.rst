@@ -204,6 +204,8 @@ Before attempts 20 to 24 the same run at ss gave a mean of −38.75 dBc, σ 0.80
 
 After attempt 27 of the THD issue the same run on all five extracted blocks (``make mismatch`` of ecf4884) gave a mean of −43.51 dBc, σ 0.85 dB and −41.25 dBc for sample 31 at ss, and a mean of −41.24 dBc, σ 0.39 dB and −40.48 dBc for sample 17 at ff. zt35 spreads by σ 0.11 dB at both corners.
 
+With the wires between blocks taken from the drawn channel (make mismatch of e451a00) it gave a mean of −43.60 dBc, σ 0.85 dB and −41.35 dBc for sample 31 at ss, and a mean of −41.18 dBc, σ 0.38 dB and −40.42 dBc for sample 17 at ff.
+
 Power-down
 ----------
 

@@ -210,13 +210,13 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - signoff/rx.toml lists the five leaf blocks, each with its merged extraction, for every row and for the model bench. The drawn channel is not assembled yet and stays in the pending list.
      - rx table with no schematic label; model bench at every corner
-     - met: signoff/rx.toml still lists the five leaf cells, every row of its table reads met on their extractions and the model bench runs at tt, ss and ff; the drawn channel is judged apart by signoff/rx_channel.toml, which ends SIGNOFF PASS (CI on a clean clone, issue 17)
+     - met: signoff/rx.toml still lists the five leaf cells, every row of its table reads met on their extractions and the model bench runs at tt, ss and ff; the drawn channel is judged apart by signoff/rx_channel.toml, which ends SIGNOFF PASS (CI on a clean clone of e451a00)
    * - L21
      - A top-level wiring fault of the bus across tia_in would move no row, because the bus follows tia_out and adds to CF, and tens of femtofarads move zt35 by less than 0.01 dB.
      - medium
      - No top-level layout fault is planted. The layout faults are those of the blocks: RF at half width in tia_core (LVS) and drain_plate_over_vdd, a met3 plate on the MCS drain over the vdd sheet that LVS passes and the peaking row catches (2.03 dB at tt).
      - faults checks of signoff/rx.toml and signoff/tia_core.toml
-     - met: both caught (CI on a clean clone, issue 17). No fault is planted in rx_channel. Two block faults short to the channel's wiring over their block, so the channel is extracted by a make target that the faults' rebuild does not run (design notes, Channel drawn as one cell)
+     - met: both caught (CI on a clean clone of e451a00). No fault is planted in rx_channel. Two block faults short to the channel's wiring over their block, so the channel is extracted by a make target that the faults' rebuild does not run (design notes, Channel drawn as one cell)
    * - L22
      - A narrower MLC at a higher current density raises its V_DSAT by about 35 mV at ss, about 2 dB of THD, and saves at most 0.06 pF on the drain.
      - medium

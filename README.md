@@ -28,24 +28,24 @@ The figures below come from `signoff run signoff/rx.toml` in CI on a clean clone
 | Upper −3 dB frequency | ≥ 60 MHz | 93.7 | 89.7 | 92.8 | extracted blocks |
 | Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 76.4 | | extracted blocks |
 | Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.95 | 0.78 | 0.93 | extracted blocks |
-| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −47.6 | −43.3 | −41.4 | extracted blocks |
+| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −47.6 | −43.4 | −41.3 | extracted blocks |
 | Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.003 | 1.004 | 1.004 | extracted blocks |
 | Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 106 | 99 | 123 | extracted blocks |
-| Isolation of the unselected element, worse selection | ≤ −40 dB | −73.4 | −73.3 | −73.7 | extracted blocks |
+| Isolation of the unselected element, worse selection | ≤ −40 dB | −73.4 | −73.2 | −73.6 | extracted blocks |
 | Supply power, idle | ≤ 40 mW at tt | 31.8 | | | extracted blocks |
-| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.79 to 60.86 | 61.72 to 61.84 | 59.67 to 59.70 | extracted blocks |
-| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.62 to 60.94 | 61.55 to 61.87 | 59.49 to 59.82 | extracted blocks |
-| THD over mismatch | ≤ −36 dBc | −47.7 to −46.8 | −44.5 to −42.3 | −41.6 to −40.8 | extracted blocks |
-| Bus current with oe low | ≤ 1000 nA | 1.4 | 1.5 | 5.0 | extracted blocks |
-| Supply and iref current in power-down | ≤ 10 µA | 0.049 | 0.052 | 0.062 | extracted blocks |
+| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.79 to 60.86 | 61.73 to 61.84 | 59.67 to 59.70 | extracted blocks |
+| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.62 to 60.95 | 61.55 to 61.87 | 59.50 to 59.82 | extracted blocks |
+| THD over mismatch | ≤ −36 dBc | −47.7 to −46.8 | −44.6 to −42.4 | −41.5 to −40.7 | extracted blocks |
+| Bus current with oe low | ≤ 1000 nA | 1.5 | 1.6 | 5.1 | extracted blocks |
+| Supply and iref current in power-down | ≤ 10 µA | 0.049 | 0.051 | 0.062 | extracted blocks |
 | Wake-up from power-down | ≤ 5 µs | 3.05 | 3.35 | 2.80 | extracted blocks |
-| Bus current in power-down | ≤ 1000 nA | 5.5 | 5.1 | 6.0 | extracted blocks |
+| Bus current in power-down | ≤ 1000 nA | 5.6 | 5.2 | 6.1 | extracted blocks |
 | Model minus transistors, zt35 | −0.5 to 0.5 dB | −0.27 | −0.27 | −0.26 | model |
-| Upper −3 dB frequency of the model | ≥ 60 MHz | 97.9 | 93.6 | 96.9 | model |
-| THD over a long record, stretch | ≤ −46 dBc | −45.9 | −39.9 | −44.9 | model |
+| Upper −3 dB frequency of the model | ≥ 60 MHz | 97.8 | 93.6 | 96.9 | model |
+| THD over a long record, stretch | ≤ −46 dBc | −46.0 | −40.0 | −44.9 | model |
 | Dynamic range, stretch | ≥ 66 dB | 69.8 | 69.5 | 69.6 | model |
-| Model minus transistors, THD, stretch | −3 to 3 dB | 1.7 | 3.4 | −3.6 | model |
-| Model's buffer and switch HD2 minus the trace | −2 to 2 dB | −0.08 | −0.28 | −0.19 | model |
+| Model minus transistors, THD, stretch | −3 to 3 dB | 1.6 | 3.4 | −3.6 | model |
+| Model's buffer and switch HD2 minus the trace | −2 to 2 dB | −0.08 | −0.33 | −0.19 | model |
 
 The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 19 devices and 8 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (57.6, 59.4 and 57.6 degrees at tt, ss and ff, at least 45 required). The core measures 157.4 × 166.0 µm (26,128 µm²), with the follower's deep n-well inside that outline.
 
@@ -64,7 +64,7 @@ The loop gain at low frequency (A0) is 49, 56 and 39 at tt, ss and ff, with a ph
 
 The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.24 to 0.25 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
 
-The worst THD over corners is −41.4 dBc (ff) and over the locked mismatch samples −40.8 dBc (ff). 40 samples at ss and at ff (`make mismatch` of ecf4884) give −41.3 dBc at worst at ss (sample 31) and −40.5 dBc at ff (sample 17). The design's own target of −42 dBc at every corner is met at tt and ss and missed by 0.6 dB at ff after attempts 20 to 27, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and doc/design_notes.rst records the attempts. The harmonic trace of the extracted channel (`make harmonics`, design notes, Where THD is made) shows where THD is made. At tt and ss the native follower's own HD2 cancels part of the MCS drain's, and HD2 at tia_out is −61.1 and −46.3 dBc. At ff the two add, to −44.0 dBc. The bus buffer adds −52.0, −52.1 and −51.0 dBc of HD2 of its own in place at tt, ss and ff, and the output switch −58.1, −56.3 and −64.0 dBc, and HD3 at the bus is −49.4, −47.7 and −47.6 dBc. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there, with THD of −42.2 dBc at worst (sf, 85 °C, design notes).
+The worst THD over corners is −41.3 dBc (ff) and over the locked mismatch samples −40.7 dBc (ff). 40 samples at ss and at ff (`make mismatch` of e451a00) give −41.4 dBc at worst at ss (sample 31) and −40.4 dBc at ff (sample 17). The design's own target of −42 dBc at every corner is met at tt and ss and missed by 0.7 dB at ff after attempts 20 to 27, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and doc/design_notes.rst records the attempts. The harmonic trace of the extracted channel (`make harmonics`, design notes, Where THD is made) shows where THD is made. At tt and ss the native follower's own HD2 cancels part of the MCS drain's, and HD2 at tia_out is −60.8 and −46.5 dBc. At ff the two add, to −43.9 dBc. The bus buffer adds −52.1, −52.2 and −51.1 dBc of HD2 of its own in place at tt, ss and ff, and the output switch −58.0, −56.1 and −63.8 dBc, and HD3 at the bus is −49.4, −47.7 and −47.6 dBc. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there, with THD of −42.2 dBc at worst (sf, 85 °C, design notes).
 
 ## Use
 
