@@ -33,13 +33,18 @@ proc abstract {cell gds netlist lef} {
     load $cell
 
     # ports numbered in the subcircuit's order, which the lef keeps for its pins
+    # a label on a pin layer is read as a port already, with the pin shape as its area
     set index 1
     foreach name $ports {
         select top cell
         findlabel $name
-        select area label
-        port make $index
-        if {[port $name index] ne $index} {
+        if {[catch {port $name index} found] || $found eq ""} {
+            select area label
+            port make $index
+        } else {
+            port $name index $index
+        }
+        if {[catch {port $name index} found] || $found ne $index} {
             fail "$cell has no label $name"
         }
         incr index

@@ -12,6 +12,7 @@ LAYERS = {
     "via4": (71, 44), "met5": (72, 20),
 }
 LABEL = 5
+PIN = 16
 
 # cut size and spacing
 CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17),
@@ -99,6 +100,14 @@ def label(cell, text, layer, rect):
     x0, y0, x1, y1 = rect
     number = LAYERS[layer][0]
     cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=LABEL))
+
+
+def pin_label(cell, text, layer, rect):
+    # a pin shape under the label, which magic reads as the port's whole area
+    number = LAYERS[layer][0]
+    cell.add(gdstk.rectangle(rect[:2], rect[2:], layer=number, datatype=PIN))
+    x0, y0, x1, y1 = rect
+    cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=PIN))
 
 
 def to_origin(cell, pins):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import box, cuts, label, snap, stack, write
+from parts import box, cuts, pin_label, snap, stack, write
 
 BUILD = Path(__file__).resolve().parent.parent / "build" / "layout"
 OUTPUT = BUILD / "rx_channel.gds"
@@ -288,13 +288,13 @@ def draw():
     box(top, "met5", strap[0], strap[1], vdd[2], strap[3])
 
     # ports
-    label(top, "ele0", "met5", bumps["ele0"])
-    label(top, "ele1", "met5", bumps["ele1"])
-    label(top, "bus", "met4", bus)
+    pin_label(top, "ele0", "met5", bumps["ele0"])
+    pin_label(top, "ele1", "met5", bumps["ele1"])
+    pin_label(top, "bus", "met4", bus)
     for name, wire in (("sel", sel), ("oe", oe), ("pd", pd), ("iref", iref)):
-        label(top, name, "met4", (0, wire[1], 2, wire[3]))
-    label(top, "vdd", "met5", vdd)
-    label(top, "vss", "met4", vss)
+        pin_label(top, name, "met4", (0, wire[1], 2, wire[3]))
+    pin_label(top, "vdd", "met5", vdd)
+    pin_label(top, "vss", "met4", vss)
     return top
 
 

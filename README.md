@@ -103,7 +103,7 @@ rx_channel places the five blocks in 598.6 × 244.0 µm (146,060 µm²) and draw
 | vdd | met5 | vertical rail 16 wide at x 582.6 to 598.6, bottom edge to top edge |
 | oe, iref, pd, sel | met4 | left edge, 0.8 wide, at y 46.3, 109.0, 126.5 and 215.9 |
 
-`signoff run signoff/rx_channel.toml` judges the drawn channel: zero DRC errors, an LVS match of its 69 devices and 9 ports against circuits/rx_channel.spice without its capacitors, the lef check of its abstract, and the transimpedance at 35 MHz on its flat merged extraction, 60.78, 61.71 and 59.66 dBΩ at tt, ss and ff (row drawn_zt35, 57.5 to 62.5 dBΩ). That extraction leaves out the estimate of the follower's p-well junction, and it reads within 0.01 dB of the zt35 row of the rx table, which holds the estimate. circuits/rx_channel.sym is the channel's xschem symbol, with its pins in the subcircuit's order. In the LEF, each pin covers the piece of its metal under its label, and the rest of the metal lies under obstructions.
+`signoff run signoff/rx_channel.toml` judges the drawn channel: zero DRC errors, an LVS match of its 69 devices and 9 ports against circuits/rx_channel.spice without its capacitors, the lef check of its abstract, and the transimpedance at 35 MHz on its flat merged extraction, 60.78, 61.71 and 59.66 dBΩ at tt, ss and ff (row drawn_zt35, 57.5 to 62.5 dBΩ). That extraction leaves out the estimate of the follower's p-well junction, and it reads within 0.01 dB of the zt35 row of the rx table, which holds the estimate. circuits/rx_channel.sym is the channel's xschem symbol, with its pins in the subcircuit's order. Each port is drawn as a pin shape over its whole rail, pad or wire end, which the LEF keeps as the pin, and the rest of the metal lies under obstructions.
 
 ## Pins
 
