@@ -383,6 +383,8 @@ isolation (dB)         −73.41, −73.28, −73.66        −73.37, −73.25, �
 
 No figure moved by more than 0.1 dB, because the estimates had been placed on nets that the blocks' own extractions already load with hundreds of femtofarads.
 
+The first abstract (``make abstract``) gave each pin only the piece of metal under its label, because Magic takes a text label's pin from the tile under it: the bus pin ran from 91.1 to 244 µm and the vss pin from 98.6 to 143.8 µm, where the met5 straps' via stacks split the rails. The channel's ports are now drawn as pin shapes (datatype 16) with their labels, which Magic reads as ports of that area, so the pins of bus, vss and vdd run from the bottom edge to the top edge and those of ele0 and ele1 cover their pads. signoff's lef check passes either way.
+
 Corners and crossings
 ---------------------
 
