@@ -4,6 +4,9 @@ CORNERS := tt ss ff
 CORNER ?= tt
 TEMP ?=
 
+CHECK_CORNER = case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+  *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2 ;; esac
+
 ifneq ($(TEMP),)
 AT := --at temp=$(TEMP)
 endif
@@ -27,16 +30,14 @@ gmid: $(ENVIRONMENT)
 
 # ac, noise and a 35 mhz transient of the whole channel at one corner
 tia: $(EXTRACTED)
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
-	  *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2 ;; esac
+	@$(CHECK_CORNER)
 	signoff sim signoff/rx.toml ac --corner $(CORNER) --samples 0 $(AT)
 	signoff sim signoff/rx.toml noise --corner $(CORNER) --samples 0 $(AT)
 	signoff sim signoff/rx.toml thd --corner $(CORNER) --samples 0 $(AT)
 
 # the thd transient with the harmonics of every stage of the signal path, outside ci
 harmonics: $(EXTRACTED)
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
-	  *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2 ;; esac
+	@$(CHECK_CORNER)
 	signoff sim benches/harmonics.toml harmonics --corner $(CORNER) --samples 0 --out build/harmonics/$(CORNER)
 
 blocks: $(ENVIRONMENT)
@@ -92,6 +93,7 @@ extract: layout
 	  $(PYTHON) -m spurfree.merge build/extracted/$$block.spice --layout build/layout/$$block.gds \
 	    --out build/extracted/$$block.merged.spice || exit 1; \
 	done
+	@touch $(EXTRACTED)
 
 # the drawn channel, flat, apart from its blocks: a fault planted in a block is drawn and
 # extracted on its own, and may short to the channel's wiring over it
@@ -110,7 +112,6 @@ wires: $(CHANNEL)
 # drawn and extracted again only when a block's drawing, netlist or configuration changed
 $(EXTRACTED): $(ENVIRONMENT) $(wildcard layout/*.py) $(DRAWN:%=circuits/%.spice) $(DRAWN:%=signoff/%.toml)
 	$(MAKE) --no-print-directory extract
-	touch $@
 
 CELL ?= rx_channel
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

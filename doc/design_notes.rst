@@ -343,6 +343,8 @@ as issue 13 left it                         −47.87, −44.05, −45.03  −50.
 
 Attempt 26 was drawn with MCS as two arrays of 900 µm and gave −41.07, −44.49 and −37.39 dBc with peaking of 1.13, 0.97 and 1.19 dB; its trace above is from the copy, which came within 0.3 dB of it. Attempt 27 is the eighth trial of the lever table drawn: MCS 1000 µm (40 fingers), MLD two halves of 900 µm, MSK 800 µm, so the follower runs at 2.0 mA and MCS at about 5 mA, the follower's six copies at 150 µm and the vbpc diode XMP1 at 5 µm. Its copy had given −47.50, −43.20 and −41.32 dBc, and drawn it gives −47.62, −43.26 and −41.36 dBc, peaking 0.95, 0.78 and 0.93 dB, a phase margin of 56.7, 58.5 and 56.6 degrees, zt35 of 60.79, 61.71 and 59.67 dBΩ and f3db of 84.2 MHz at tt and 85 °C and 76.4 MHz at ss and 85 °C (``signoff sim benches/harmonics.toml harmonics ac noise power`` at tt, ss and ff, extracted blocks). The wider follower no longer fits beside MLC with RD between them, so it moves right over MSK, and the header, the vdd strap and the pull-down follow it. tia_core now measures 157.4 × 166.0 µm (26,128 µm²) and its own row reads a phase margin of 57.6, 59.4 and 57.6 degrees (``signoff run signoff/tia_core.toml``).
 
+The first redraw of attempt 27 failed LVS twice. The wider follower array, still aligned to the sink's left edge, overlapped MLC (``the ports out and vbpc are shorted; the ports out and vdd are shorted``). With the follower moved right, the header's vdd strap no longer reached the vdd sheet, which ended at XCC (``the device at (126.2, 46.29) reaches the rest of its net only through the well or substrate``). The follower now keeps RD's gap beside MLC, the vdd sheet reaches over the strap, and the strap is 5 µm wide instead of 8, so the pull-down still lands on the sink's drain plate. The planted case follower_header_on then no longer applied, because the header's comment beside it had changed, and its patch was written again against the new netlist and drawing.
+
 The trace of attempt 27 shows why ff stays short. At tt and ss the follower's own HD2 lies 160 to 177 degrees from the HD2 that it carries from d, and HD2 at tia_out falls to −61.1 dBc at tt. At ff, MCS's own HD2 is down to −51.0 dBc and d's HD2 (−49.8 dBc) is mostly carried from tia_in, with the opposite sign, so the follower's own HD2 (−50.1 dBc) arrives 17 degrees from it and the two add to −44.0 dBc at tia_out. The buffer's own HD2 (−51.0 dBc) then lifts the bus to −42.5 dBc of HD2, and HD3 at −47.6 dBc would hold THD near −44 dBc even with no HD2 at all. Reaching −44 dBc at ff would need the follower's and the buffer's own HD2 each about 6 dB lower, which takes current that the power budget of this issue does not leave, or a change of topology that the specification does not allow. The targets of −44 dBc at ss and ff and the design's −42 dBc at ff stay in the pending list with these figures.
 
 The model after attempt 27 reads −45.88, −39.91 and −44.93 dBc against the transistors' −47.62, −43.26 and −41.36 dBc (model bench, ``signoff sim signoff/rx.toml model`` at each corner), so thd_model misses −46 dBc at tt by 0.1 dB, and its error row reads 1.7, 3.4 and −3.6 dB against ±3 dB. The buffer's part still agrees within 0.3 dB of the trace (model_buffer_hd2). The error is the core's part. The model takes the core's harmonics open-loop and divides them by 1 + T at their own frequency. The crossover lies at 63 to 65 MHz, so at 70 MHz T is about 0.9 at −120 degrees and 1 + T is below 1 in magnitude: the loop does not reduce HD2 there, and the closed-loop HD2 is a difference of nearly equal phasors, which the model's fitted loop places within a few degrees but not within the 1 dB that such a difference needs. The row is a stretch row of the project's own and gates nothing. It stays printed as missed.
@@ -383,7 +385,11 @@ isolation (dB)         −73.41, −73.28, −73.66        −73.37, −73.25, �
 
 No figure moved by more than 0.1 dB, because the estimates had been placed on nets that the blocks' own extractions already load with hundreds of femtofarads.
 
-The first abstract (``make abstract``) gave each pin only the piece of metal under its label, because Magic takes a text label's pin from the tile under it: the bus pin ran from 91.1 to 244 µm and the vss pin from 98.6 to 143.8 µm, where the met5 straps' via stacks split the rails. The channel's ports are now drawn as pin shapes (datatype 16) with their labels, which Magic reads as ports of that area, so the pins of bus, vss and vdd run from the bottom edge to the top edge and those of ele0 and ele1 cover their pads. signoff's lef check passes either way.
+The model bench had read the estimates by their names (cw_tia_in and four more) as parameters of its core deck, so the first CI run with the extracted wires failed: ngspice stopped on the undefined parameters, the model rows gave no value and the fault series_switch_model could catch nothing. The bench now takes every capacitor of the wire section and puts it into the core deck on that deck's own nets (tia_in as in, tia_out as out, a net the deck leaves out as vss).
+
+``make harmonics`` run at three corners at once once drew and extracted the blocks three times in parallel, and two of the runs stopped on signoff's lock of the extraction folder. ``make extract``, run by hand after a redraw, had not touched the stamp that the other targets depend on. It now does.
+
+The first abstract (``make abstract``) gave each pin only the piece of metal under its label, because Magic takes a text label's pin from the tile under it: the bus pin ran from 91.1 to 244 µm and the vss pin from 98.6 to 143.8 µm, where the met5 straps' via stacks split the rails. The channel's ports are now drawn as pin shapes (datatype 16) with their labels, which Magic reads as ports of that area, so the pins of bus, vss and vdd run from the bottom edge to the top edge and those of ele0 and ele1 cover their pads. Magic reads a label on a pin shape as a port already, and ``port make`` over the pin's whole area then refused it (``Exactly one label may be present under the cursor box``). The abstract script gives such a port its number in the subcircuit's order instead of making it again. signoff's lef check passes either way.
 
 Corners and crossings
 ---------------------

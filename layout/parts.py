@@ -96,18 +96,16 @@ def stack(cell, low, high, x0, y0, x1, y1):
     return (x0, y0, x1, y1)
 
 
-def label(cell, text, layer, rect):
+def label(cell, text, layer, rect, texttype=LABEL):
     x0, y0, x1, y1 = rect
     number = LAYERS[layer][0]
-    cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=LABEL))
+    cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=texttype))
 
 
 def pin_label(cell, text, layer, rect):
     # a pin shape under the label, which magic reads as the port's whole area
-    number = LAYERS[layer][0]
-    cell.add(gdstk.rectangle(rect[:2], rect[2:], layer=number, datatype=PIN))
-    x0, y0, x1, y1 = rect
-    cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=PIN))
+    cell.add(gdstk.rectangle(rect[:2], rect[2:], layer=LAYERS[layer][0], datatype=PIN))
+    label(cell, text, layer, rect, PIN)
 
 
 def to_origin(cell, pins):

@@ -172,20 +172,35 @@ def buffer_parameters(two_port, bus_run, load_farad=3.2e-12, load_ohm=310e3):
     return Buffer(gain, rout, output_farad, load_farad, load_ohm)
 
 
-def subcircuit_lines(netlist_text, subcircuit):
-    """Element lines of one subcircuit, lower case, with continuation lines joined."""
+def joined_lines(netlist_text):
+    """The netlist's lines, lower case, with continuation lines joined."""
     joined = []
     for line in netlist_text.lower().splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    return joined
+
+
+def header(joined, subcircuit):
     try:
-        start = next(i for i, line in enumerate(joined) if line.split()[:2] == [".subckt", subcircuit])
+        return next(i for i, line in enumerate(joined) if line.split()[:2] == [".subckt", subcircuit])
     except StopIteration:
         raise ExtractionError(f"the netlist has no subcircuit {subcircuit}") from None
+
+
+def subcircuit_ports(netlist_text, subcircuit):
+    """Port names of one subcircuit, lower case, in order."""
+    joined = joined_lines(netlist_text)
+    return [field for field in joined[header(joined, subcircuit)].split()[2:] if "=" not in field]
+
+
+def subcircuit_lines(netlist_text, subcircuit):
+    """Element lines of one subcircuit, lower case, with continuation lines joined."""
+    joined = joined_lines(netlist_text)
     body = []
-    for line in joined[start + 1 :]:
+    for line in joined[header(joined, subcircuit) + 1 :]:
         if line.startswith(".ends"):
             return body
         if line.strip() and not line.startswith("*"):

@@ -4,6 +4,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from .extract import subcircuit_lines, subcircuit_ports
 from .merge import number
 
 BEGIN = "* wires between blocks"
@@ -17,41 +18,25 @@ class WireError(ValueError):
     pass
 
 
-def capacitances(text, where):
-    """Capacitance between each pair of nets, summed over the netlist's capacitors."""
+def capacitances(text, cell, where):
+    """Capacitance between each pair of nets of one subcircuit, summed over its capacitors."""
     pairs = defaultdict(float)
-    for number_of_line, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0][0] not in "cC":
+    for fields in subcircuit_lines(text, cell):
+        if not fields[0].startswith("c"):
             continue
         if len(fields) != 4:
-            raise WireError(f"{where}:{number_of_line}: a capacitor needs two nets and a value: {line}")
+            raise WireError(f"{where}: a capacitor needs two nets and a value: {' '.join(fields)}")
         first, second = sorted(fields[1:3])
         if first != second:
-            pairs[(first, second)] += number(fields[3], f"{where}:{number_of_line}")
+            pairs[(first, second)] += number(fields[3], where)
     return pairs
 
 
-def subcircuit(text, name, where):
-    """Ports and instances (name, nets, cell) of one .subckt."""
-    lines = iter(text.splitlines())
-    for line in lines:
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
-            ports = fields[2:]
-            break
-    else:
-        raise WireError(f"{where}: no .subckt {name}")
-    instances = []
-    for line in lines:
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".ends":
-            return ports, instances
-        if fields[0][0] in "xX":
-            instances.append((fields[0].lower(), fields[1:-1], fields[-1]))
-    raise WireError(f"{where}: .subckt {name} has no .ends")
+def subcircuit(text, cell):
+    """Ports and instances (name, nets, cell) of one subcircuit."""
+    instances = [(fields[0], fields[1:-1], fields[-1]) for fields in subcircuit_lines(text, cell)
+                 if fields[0].startswith("x")]
+    return subcircuit_ports(text, cell), instances
 
 
 def inside(channel, cells):
@@ -113,11 +98,11 @@ def section(kept, left_out, source):
 
 
 def replace_section(text, lines, where):
-    begin = [i for i, line in enumerate(text.splitlines()) if line.startswith(BEGIN)]
-    end = [i for i, line in enumerate(text.splitlines()) if line.startswith(END)]
+    old = text.splitlines()
+    begin = [i for i, line in enumerate(old) if line.startswith(BEGIN)]
+    end = [i for i, line in enumerate(old) if line.startswith(END)]
     if len(begin) != 1 or len(end) != 1 or end[0] < begin[0]:
         raise WireError(f"{where}: needs one '{BEGIN}' line and one '{END}' line after it")
-    old = text.splitlines()
     return "\n".join(old[:begin[0]] + lines + old[end[0] + 1:]) + "\n"
 
 
@@ -135,7 +120,7 @@ def main(argv=None):
     try:
         flat_path, channel_path = Path(arguments.flat), Path(arguments.channel)
         channel_text = channel_path.read_text()
-        channel = subcircuit(channel_text, arguments.cell, str(channel_path))
+        channel = subcircuit(channel_text, arguments.cell)
         cells = {}
         for block in arguments.block:
             path = Path(block)
@@ -143,11 +128,11 @@ def main(argv=None):
             name = re.search(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
             if not name:
                 raise WireError(f"{path}: no .subckt")
-            ports, _ = subcircuit(text, name[1], str(path))
-            cells[name[1]] = (ports, capacitances(text, str(path)))
+            cell = name[1].lower()
+            cells[cell] = (subcircuit_ports(text, cell), capacitances(text, cell, str(path)))
         ports, instances = channel
         top_nets = set(ports) | {net for _, nets, _ in instances for net in nets}
-        flat = capacitances(flat_path.read_text(), str(flat_path))
+        flat = capacitances(flat_path.read_text(), arguments.cell, str(flat_path))
         if not flat:
             raise WireError(f"{flat_path}: no capacitors")
         kept, left_out = wires(flat, inside(channel, cells), top_nets)
