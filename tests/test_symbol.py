@@ -4,24 +4,11 @@ import shutil
 import subprocess
 
 from conftest import ROOT
+from spurfree.extract import subcircuit_ports
 
 SYMBOL = ROOT / "circuits" / "rx_channel.sym"
 NETLIST = ROOT / "circuits" / "rx_channel.spice"
 PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}")
-
-
-def subcircuit_ports(path, name):
-    lines = []
-    for line in path.read_text().lower().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        fields = line.split()
-        if fields[:2] == [".subckt", name]:
-            return [field for field in fields[2:] if "=" not in field]
-    raise AssertionError(f"{path} has no .subckt {name}")
 
 
 def symbol_pins(text):
@@ -41,7 +28,7 @@ def instance_nets(library, folder):
 
     # one iopin on each pin, named after the pin
     pins = symbol_pins((library / "rx_channel.sym").read_text())
-    assert sorted(pins) == sorted(subcircuit_ports(NETLIST, "rx_channel"))
+    assert sorted(pins) == sorted(subcircuit_ports(NETLIST.read_text(), "rx_channel"))
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "C {rx_channel.sym} 0 0 0 0 {name=x1}"]
     for index, (name, (x, y)) in enumerate(pins.items()):
         lines.append(f"C {{iopin.sym}} {x:g} {y:g} 0 0 {{name=p{index} lab=n_{name}}}")
@@ -79,7 +66,7 @@ def instance_nets(library, folder):
 
 
 def test_instance_follows_subckt_port_order(tmp_path):
-    ports = subcircuit_ports(NETLIST, "rx_channel")
+    ports = subcircuit_ports(NETLIST.read_text(), "rx_channel")
     nets = instance_nets(SYMBOL.parent, tmp_path)
     assert nets == [f"n_{port}" for port in ports]
 
@@ -91,7 +78,7 @@ def test_swapped_pins_are_caught(tmp_path):
     text = re.sub("|".join(swap), lambda match: swap[match.group(0)], SYMBOL.read_text())
     (library / "rx_channel.sym").write_text(text)
 
-    ports = subcircuit_ports(NETLIST, "rx_channel")
+    ports = subcircuit_ports(NETLIST.read_text(), "rx_channel")
     nets = instance_nets(library, tmp_path)
     expected = [f"n_{port}" for port in ports]
     assert [index for index, net in enumerate(nets) if net != expected[index]] == [
