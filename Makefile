@@ -11,7 +11,7 @@ ifneq ($(TEMP),)
 AT := --at temp=$(TEMP)
 endif
 
-.PHONY: gmid tia harmonics blocks crossings mismatch layout extract wires abstract picture model datasheet test clean
+.PHONY: gmid tia harmonics supply blocks crossings mismatch layout extract wires abstract picture model datasheet test clean
 
 # the pinned packages, and the channel's benches, which simulate the merged extractions
 # signoff's posts run python3, so the environment goes first on the path
@@ -39,6 +39,16 @@ tia: $(EXTRACTED)
 harmonics: $(EXTRACTED)
 	@$(CHECK_CORNER)
 	signoff sim benches/harmonics.toml harmonics --corner $(CORNER) --samples 0 --out build/harmonics/$(CORNER)
+
+# each device group's share of the supply figure at the bus, against the whole channel's, outside ci
+supply: $(EXTRACTED)
+	@$(CHECK_CORNER)
+	rm -rf build/supply/$(CORNER)
+	signoff sim signoff/rx.toml supply --corner $(CORNER) --samples 0 --out build/supply/$(CORNER)/whole
+	$(PYTHON) -m spurfree.supply split --extracted build/extracted --channel circuits/rx_channel.spice --out build/supply
+	signoff sim benches/supply_trace.toml supply_trace --corner $(CORNER) --samples 0 --out build/supply/$(CORNER)/groups
+	$(PYTHON) -m spurfree.supply table --whole build/supply/$(CORNER)/whole/spec/supply/$(CORNER)/run.log \
+	  --groups build/supply/$(CORNER)/groups/spec/supply_trace/$(CORNER)
 
 blocks: $(ENVIRONMENT)
 	@for corner in $(CORNERS); do \
