@@ -160,6 +160,72 @@ def wake(arguments):
     }
 
 
+SETTLING = (("overload_ns", 10e-3), ("settle_1mv_ns", 1e-3))
+
+
+def settled_after(time, deviation, tolerance, stop, hold):
+    """Seconds from stop until the deviation stays within the tolerance to the end of the record."""
+    outside = np.flatnonzero((np.abs(deviation) > tolerance) & (time >= stop))
+    if outside.size == 0:
+        instant = stop
+    elif outside[-1] == time.size - 1:
+        raise PostError(f"the bus is still more than {tolerance * 1e3:g} mV from rest at the end of the record")
+    else:
+        # crossing of the band's edge between the last sample outside and the next
+        last = outside[-1]
+        before, after = deviation[last], deviation[last + 1]
+        edge = tolerance if before > 0 else -tolerance
+        fraction = (before - edge) / (before - after)
+        instant = time[last] + fraction * (time[last + 1] - time[last])
+    if time[-1] - instant < hold:
+        raise PostError(
+            f"the record ends {(time[-1] - instant) * 1e9:.4g} ns after the bus comes within "
+            f"{tolerance * 1e3:g} mV, short of the {hold * 1e9:.4g} ns that it must hold"
+        )
+    return instant - stop
+
+
+def overload(arguments):
+    path = raw_path(arguments.raw)
+    plot = find_plot(path, "time", arguments.node.lower())
+    time = np.asarray(plot["time"])
+    bus = np.asarray(plot[arguments.node])
+    tia_in = np.asarray(plot[arguments.input])
+    start = arguments.start
+    stop = start + arguments.cycles / arguments.f0
+    if np.any(np.diff(time) <= 0):
+        raise PostError("time axis does not increase")
+    if time[0] > start - arguments.rest or time[-1] <= stop:
+        raise PostError(
+            f"record from {time[0]:.6g} to {time[-1]:.6g} s does not cover the rest before the "
+            f"burst and its end at {stop:.6g} s"
+        )
+
+    # resting level before the burst
+    resting = (time >= start - arguments.rest) & (time < start)
+    level = float(np.mean(bus[resting]))
+
+    # a level that moves by a tenth of the finest band would shift that figure
+    finest = min(tolerance for _, tolerance in SETTLING)
+    drift = float(np.ptp(bus[resting]))
+    if drift > 0.1 * finest:
+        raise PostError(f"the bus moves by {drift * 1e3:.3g} mV before the burst, so it has no resting level")
+
+    figures = {name: settled_after(time, bus - level, tolerance, stop, arguments.hold) * 1e9
+               for name, tolerance in SETTLING}
+
+    # extremes during the burst
+    burst = (time >= start) & (time <= stop)
+    figures.update({
+        "tia_in_max_v": float(np.max(tia_in[burst])),
+        "tia_in_min_v": float(np.min(tia_in[burst])),
+        "bus_max_v": float(np.max(bus[burst])),
+        "bus_min_v": float(np.min(bus[burst])),
+        "bus_rest_v": level,
+    })
+    return figures
+
+
 def parser():
     main = argparse.ArgumentParser(prog="python3 -m spurfree.post")
     commands = main.add_subparsers(dest="command", required=True)
@@ -202,6 +268,17 @@ def parser():
     woken.add_argument("--gain-tolerance", type=float, default=0.5, help="dB")
     woken.add_argument("--hold", type=int, default=20, help="windows that must follow the settled one")
     woken.set_defaults(measure=wake)
+
+    burst = commands.add_parser("overload", help="recovery of the bus after a burst")
+    burst.add_argument("--raw", required=True)
+    burst.add_argument("--node", required=True)
+    burst.add_argument("--input", required=True, help="vector of tia_in")
+    burst.add_argument("--start", type=float, required=True, help="time at which the burst starts, s")
+    burst.add_argument("--f0", type=float, required=True)
+    burst.add_argument("--cycles", type=int, required=True, help="periods of f0 in the burst")
+    burst.add_argument("--rest", type=float, default=200e-9, help="time before the burst for the resting level, s")
+    burst.add_argument("--hold", type=float, default=500e-9, help="time that the bus must stay settled, s")
+    burst.set_defaults(measure=overload)
     return main
 
 

@@ -225,3 +225,82 @@ def test_wake_from_the_slower_of_level_and_gain(tmp_path):
 def test_wake_that_never_settles_fails(tmp_path):
     write_wake(tmp_path / "wake.raw", dc_tau=5e-6, gain_tau=0.2e-6)
     assert_fails(wake_run(tmp_path), "wake-up holds")
+
+
+def write_overload(path, tail, tau, stop=3e-6, step=1e-10, start=1.2e-6, rest=2.27):
+    # five periods of 35 mhz, then an exponential tail back to rest
+    time = step * np.arange(round(1.0e-6 / step), round(stop / step) + 1)
+    end = start + 5 / F0
+    burst = (time >= start) & (time <= end)
+    bus = np.full(time.size, rest)
+    bus[burst] += np.where(np.sin(2 * np.pi * F0 * (time[burst] - start)) > 0, 1.03, -1.05) \
+        * np.abs(np.sin(2 * np.pi * F0 * (time[burst] - start)))
+    after = time > end
+    bus[after] += tail * np.exp(-(time[after] - end) / tau)
+    tia_in = np.full(time.size, 1.217)
+    tia_in[burst] += np.where(bus[burst] > rest, 0.48, -0.31) * np.abs(bus[burst] - rest)
+    write_binary_raw(path, "Transient Analysis (linearized)", ["time", "v(xdut.tia_in)", "v(bus)"],
+                     [time, tia_in, bus])
+
+
+def overload_run(tmp_path):
+    return post("overload", "--raw", "overload.raw", "--node", "v(bus)", "--input", "v(xdut.tia_in)",
+                "--start", "1.2e-6", "--f0", "35e6", "--cycles", "5", run_folder=tmp_path)
+
+
+def test_overload_settling_from_the_end_of_the_burst(tmp_path):
+    # a tail of a0 exp(-t/tau) enters a band of b at tau ln(a0/b)
+    for tail in (0.3, -0.3):
+        write_overload(tmp_path / "overload.raw", tail, tau=8e-9)
+        result = figures(overload_run(tmp_path))
+        assert result["overload_ns"] == pytest.approx(8 * np.log(30), abs=0.02)
+        assert result["settle_1mv_ns"] == pytest.approx(8 * np.log(300), abs=0.02)
+        assert result["bus_rest_v"] == pytest.approx(2.27, abs=1e-9)
+
+
+def test_overload_extremes_during_the_burst(tmp_path):
+    # the tail falls below the burst's own minimum, which is not counted
+    write_overload(tmp_path / "overload.raw", -1.2, tau=8e-9)
+    result = figures(overload_run(tmp_path))
+    assert result["bus_max_v"] == pytest.approx(2.27 + 1.03, abs=1e-4)
+    assert result["bus_min_v"] == pytest.approx(2.27 - 1.05, abs=1e-4)
+    assert result["tia_in_max_v"] == pytest.approx(1.217 + 0.48 * 1.03, abs=1e-4)
+    assert result["tia_in_min_v"] == pytest.approx(1.217 - 0.31 * 1.05, abs=1e-4)
+
+
+def test_overload_without_a_resting_level_fails(tmp_path):
+    write_overload(tmp_path / "overload.raw", 0.3, tau=8e-9)
+    plot = read_raw(tmp_path / "overload.raw")[0]
+    time = plot["time"]
+    bus = plot["v(bus)"] + np.where(time < 1.2e-6, 0.5e-3 * (time - 1.0e-6) / 0.2e-6, 0.5e-3)
+    write_binary_raw(tmp_path / "overload.raw", "Transient Analysis (linearized)",
+                     ["time", "v(xdut.tia_in)", "v(bus)"], [time, plot["v(xdut.tia_in)"], bus])
+    assert_fails(overload_run(tmp_path), "has no resting level")
+
+
+def test_overload_that_never_settles_fails(tmp_path):
+    write_overload(tmp_path / "overload.raw", 0.3, tau=2e-6)
+    assert_fails(overload_run(tmp_path), "still more than")
+
+
+def test_overload_settled_too_late_in_the_record_fails(tmp_path):
+    # the 1 mv band is entered 0.1 us before the record ends, short of the hold
+    tau = (3e-6 - 1.2e-6 - 5 / F0 - 0.1e-6) / np.log(300)
+    write_overload(tmp_path / "overload.raw", 0.3, tau=tau)
+    assert_fails(overload_run(tmp_path), "short of the 500 ns")
+
+
+def test_overload_record_ending_in_the_burst_fails(tmp_path):
+    write_overload(tmp_path / "overload.raw", 0.3, tau=8e-9, stop=1.3e-6)
+    assert_fails(overload_run(tmp_path), "does not cover")
+
+
+def test_overload_missing_raw_fails(tmp_path):
+    assert_fails(overload_run(tmp_path), "no such raw file")
+
+
+def test_overload_truncated_raw_fails(tmp_path):
+    write_overload(tmp_path / "overload.raw", 0.3, tau=8e-9)
+    content = (tmp_path / "overload.raw").read_bytes()
+    (tmp_path / "overload.raw").write_bytes(content[:-1000])
+    assert_fails(overload_run(tmp_path), "is truncated")
