@@ -60,7 +60,8 @@ repeat 3
 end
 print swing
 
-linearize v(xdut.tia_in) v(xdut.xtia.d) v(xdut.tia_out) v(xdut.buf) v(bus)
-write thd.raw v(xdut.tia_in) v(xdut.xtia.d) v(xdut.tia_out) v(xdut.buf) v(bus)
+* the supply currents go along for their 35 mhz parts
+linearize v(xdut.tia_in) v(xdut.xtia.d) v(xdut.tia_out) v(xdut.buf) v(bus) i(vdd) i(vss)
+write thd.raw v(xdut.tia_in) v(xdut.xtia.d) v(xdut.tia_out) v(xdut.buf) v(bus) i(vdd) i(vss)
 .endc
 .end

@@ -8,7 +8,7 @@ import numpy as np
 
 from .budget import budget, density, switch_thermal_power
 from .extract import ExtractionError, switch_devices
-from .harmonics import harmonics
+from .harmonics import harmonics, phasors
 from .noise import input_noise_na
 from .rawfile import RawFileError, read_raw
 
@@ -42,6 +42,11 @@ def thd(arguments):
     figures = {"thd_dbc": result.thd_dbc}
     figures.update({f"hd{n}_dbc": level for n, level in result.levels_dbc.items()})
     figures["vpp_v"] = result.vpp
+
+    # peak to peak of the f0 part of each current, in ma
+    for name, vector in arguments.current or []:
+        lines, _ = phasors(plot["time"], plot[vector], arguments.f0, arguments.periods, 2)
+        figures[name] = 2e3 * abs(lines[1])
     return figures
 
 
@@ -236,6 +241,8 @@ def parser():
     harmonic.add_argument("--f0", type=float, required=True)
     harmonic.add_argument("--periods", type=int, required=True)
     harmonic.add_argument("--order", type=int, default=5)
+    harmonic.add_argument("--current", nargs=2, action="append", metavar=("NAME", "VECTOR"),
+                          help="prints NAME, the peak to peak of VECTOR at f0 in mA")
     harmonic.set_defaults(measure=thd)
 
     spectrum = commands.add_parser("noise", help="input noise integrated over the band")

@@ -227,6 +227,37 @@ def test_wake_that_never_settles_fails(tmp_path):
     assert_fails(wake_run(tmp_path), "wake-up holds")
 
 
+def write_supply(path, vdd_amplitude, vss_amplitude):
+    step = PERIODS / (F0 * SAMPLES)
+    time = 2e-7 + step * np.arange(SAMPLES + 1)
+    phase = 2 * np.pi * F0 * time
+    bus = 1.6 + 0.5 * np.sin(phase)
+    vdd = -9.6e-3 + vdd_amplitude * np.sin(phase + 1.2) + 0.2 * vdd_amplitude * np.sin(2 * phase)
+    vss = 9.7e-3 - vss_amplitude * np.cos(phase) + 0.3 * vss_amplitude * np.sin(3 * phase)
+    write_binary_raw(path, "Transient Analysis (linearized)", ["time", "v(bus)", "i(vdd)", "i(vss)"],
+                     [time, bus, vdd, vss])
+
+
+def supply_run(tmp_path, *extra):
+    return post("thd", "--raw", "thd.raw", "--node", "v(bus)", "--f0", "35e6", "--periods", "35",
+                "--current", "ivdd35_mapp", "i(vdd)", "--current", "ivss35_mapp", "i(vss)", *extra,
+                run_folder=tmp_path)
+
+
+def test_supply_currents_at_f0(tmp_path):
+    for vdd_amplitude, vss_amplitude in ((0.335e-3, 0.35e-3), (0.5e-3, 0.12e-3)):
+        write_supply(tmp_path / "thd.raw", vdd_amplitude, vss_amplitude)
+        result = figures(supply_run(tmp_path))
+        assert result["ivdd35_mapp"] == pytest.approx(2e3 * vdd_amplitude, rel=1e-4)
+        assert result["ivss35_mapp"] == pytest.approx(2e3 * vss_amplitude, rel=1e-4)
+        assert result["vpp_v"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_supply_current_missing_fails(tmp_path):
+    write_tone(tmp_path / "thd.raw")
+    assert_fails(supply_run(tmp_path), "has no vector i(vdd)")
+
+
 def write_overload(path, tail, tau, stop=3e-6, step=1e-10, start=1.2e-6, rest=2.27):
     # five periods of 35 mhz, then an exponential tail back to rest
     time = step * np.arange(round(1.0e-6 / step), round(stop / step) + 1)
