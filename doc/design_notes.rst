@@ -202,7 +202,7 @@ After the power-down devices (``make mismatch`` on a clean clone of 054c94c) the
 
 Before attempts 20 to 24 the same run at ss gave a mean of −38.75 dBc, σ 0.80 dB and −36.68 dBc for sample 27. The spread at ss has nearly halved with the headroom, and the worst sample is 1.2 dB inside the −39 dBc that the design set itself.
 
-After attempt 27 of the THD issue the same run on all five extracted blocks (``make mismatch`` of ecf4884) gave a mean of −43.51 dBc, σ 0.85 dB and −41.25 dBc for sample 31 at ss, and a mean of −41.24 dBc, σ 0.39 dB and −40.48 dBc for sample 17 at ff. zt35 spreads by σ 0.11 dB at both corners.
+After attempt 27 the same run on all five extracted blocks (``make mismatch`` of ecf4884) gave a mean of −43.51 dBc, σ 0.85 dB and −41.25 dBc for sample 31 at ss, and a mean of −41.24 dBc, σ 0.39 dB and −40.48 dBc for sample 17 at ff. zt35 spreads by σ 0.11 dB at both corners.
 
 With the wires between blocks taken from the drawn channel (make mismatch of e451a00) it gave a mean of −43.60 dBc, σ 0.85 dB and −41.35 dBc for sample 31 at ss, and a mean of −41.18 dBc, σ 0.38 dB and −40.42 dBc for sample 17 at ff.
 
@@ -264,7 +264,7 @@ bus_buffer    315.7 × 96.6   30,504      gain at 35 MHz into 3.2 pF            
 out_switch    73.5 × 65.3    4,801       on-resistance across the bus range           16.2, 19.4, 15.2 Ω      ≤ 40 Ω
 ============  =============  ==========  ===========================================  ======================  ============
 
-The five blocks took 81,635 µm² without the wiring between them. After attempts 25 and 27 of the THD issue (Where THD is made), bus_buffer measures 312.7 × 92.3 µm (28,853 µm²) and tia_core 157.4 × 166.0 µm (26,128 µm²), and the five take 79,791 µm². The two series switches and the two shunt switches are mirror images about the tia_in plate, and the extraction gives ele0 and ele1 the same 95.7 fF to tia_in. The bias mirrors XMN0 to XMN3 share one row of 10 µm fingers at l = 1 µm with a dummy at each end, XMN1 centred on the reference, and XMP0 and XMP2 sit in one common-centroid row with dummies. XMP1, one finger of 4 µm, has no common unit with them and sits apart. MBS is one array of 240 parallel fingers. The bias block's own row holds vbp at vdd, because at vdd − 1.2 V the diode XMP0 conducts and takes part of the mirror's current away from the sense source (64.3 µA at tt on the schematic).
+The five blocks took 81,635 µm² without the wiring between them. After attempts 25 and 27 (Where THD is made), bus_buffer measures 312.7 × 92.3 µm (28,853 µm²) and tia_core 157.4 × 166.0 µm (26,128 µm²), and the five take 79,791 µm². The two series switches and the two shunt switches are mirror images about the tia_in plate, and the extraction gives ele0 and ele1 the same 95.7 fF to tia_in. The bias mirrors XMN0 to XMN3 share one row of 10 µm fingers at l = 1 µm with a dummy at each end, XMN1 centred on the reference, and XMP0 and XMP2 sit in one common-centroid row with dummies. XMP1, one finger of 4 µm, has no common unit with them and sits apart. MBS is one array of 240 parallel fingers. The bias block's own row holds vbp at vdd, because at vdd − 1.2 V the diode XMP0 conducts and takes part of the mirror's current away from the sense source (64.3 µA at tt on the schematic).
 
 Every circuit fault in a drawn block is now one patch of the netlist and the drawing script together, rebuilt with make layout extract, and each patched block still matches in LVS (checked on a patched copy of each). The series switch of one finger also reads 524, 1477 and 482 Ω in input_select's own row at tt, ss and ff.
 
@@ -272,12 +272,12 @@ One run of ``signoff run signoff/rx.toml`` with all five blocks extracted was st
 
 Cause: Magic writes every finger as a device of its own, about 1,190 in the five blocks (MBS alone has 240 and MBF 200), and the channel's transient slows with the device count. Fix: ``make extract`` merges the parallel fingers of each extracted netlist (spurfree/merge.py) into one device per drain, gate, source, body, model and length, with w, ad, as, pd and ps summed and nf the finger count, and keeps every capacitor. Each finger is first turned so that its drain is the net the others call drain, because Magic writes neighbouring fingers in opposite directions. The kit's mismatch scales with the total width, so a merged device keeps the statistics of its fingers, which Magic's own ``ext2spice merge`` (``M=N``) does not. signoff/rx.toml now simulates the merged netlists of all five blocks. One thd transient at tt took 35 s (``signoff sim signoff/rx.toml thd --corner tt``) and gave −43.18 dBc, HD2 −44.39 dBc, HD3 −49.32 dBc and 1.003 Vpp, with −42.68 dBc the worst of its 8 mismatch samples. The CI script on a clean clone of 6ed5d97 took 7 min 52 s and ended SIGNOFF PASS for every configuration. Its rx table reads zt35 of 60.74, 61.69 and 59.59 dBΩ, f3db of 94.7, 91.0 and 93.3 MHz, peaking of 0.93, 0.81 and 0.85 dB, THD of −43.2, −41.0 and −40.9 dBc, noise of 109.1, 101.3 and 126.9 nA at tt, ss and ff, and 32.26 mW at tt, every row met on the extracted blocks.
 
-A wiring slip in a drawn block keeps LVS matched, so it needs a channel row to catch it. The planted case drain_plate_over_vdd carries d, the MCS drain, up from its strap as a wide met3 plate over the vdd sheet and the MOS capacitors of tia_core. Its extraction gave d 651 fF to vdd against 12.7 fF, 248 fF to dl against 118.5 fF and 114 fF to vss against 87.1 fF, about 0.8 pF more in all. The drain pole falls, and at tt the phase margin fell from 56.5 to 48.5 degrees and the peaking rose from 0.93 to 2.03 dB, so the peaking row catches it (ac bench, ``signoff sim`` on a patched copy). A plate of half that area, over the vdd sheet alone, gave 1.53 dB, too close to the row to serve. On the core of attempt 27 of the THD issue the plate reaches further right, to the moved vdd strap: d has 815 fF to vdd against 13.3 fF and 1.23 pF more in all, and at tt the phase margin falls from 56.7 to 47.8 degrees and the peaking rises from 0.95 to 2.16 dB (the same run on a patched copy).
+A wiring slip in a drawn block keeps LVS matched, so it needs a channel row to catch it. The planted case drain_plate_over_vdd carries d, the MCS drain, up from its strap as a wide met3 plate over the vdd sheet and the MOS capacitors of tia_core. Its extraction gave d 651 fF to vdd against 12.7 fF, 248 fF to dl against 118.5 fF and 114 fF to vss against 87.1 fF, about 0.8 pF more in all. The drain pole falls, and at tt the phase margin fell from 56.5 to 48.5 degrees and the peaking rose from 0.93 to 2.03 dB, so the peaking row catches it (ac bench, ``signoff sim`` on a patched copy). A plate of half that area, over the vdd sheet alone, gave 1.53 dB, too close to the row to serve. On the core of attempt 27 the plate reaches further right, to the moved vdd strap: d has 815 fF to vdd against 13.3 fF and 1.23 pF more in all, and at tt the phase margin falls from 56.7 to 47.8 degrees and the peaking rises from 0.95 to 2.16 dB (the same run on a patched copy).
 
 Where THD is made
 -----------------
 
-``make harmonics`` runs the thd bench and traces it (spurfree/trace.py). The bench writes tia_in, the MCS drain d, tia_out, buf and the bus from one coherent window of 14 periods, and an ac of the same nodes at 35, 70 and 105 MHz. A stage's own harmonic is the harmonic at its output less the one at its input carried through its linear gain at that frequency, as phasors in the frame of the output's fundamental. Each stage's fundamental ratio in the transient must agree with its ac gain within 0.5 dB and 5 degrees, or the trace fails. At every corner the largest difference was 0.11 dB and 0.3 degrees, in the MCS stage, which compresses most. The trace of the channel as issue 13 left it, with all five blocks extracted (``make harmonics`` at each corner):
+``make harmonics`` runs the thd bench and traces it (spurfree/trace.py). The bench writes tia_in, the MCS drain d, tia_out, buf and the bus from one coherent window of 14 periods, and an ac of the same nodes at 35, 70 and 105 MHz. A stage's own harmonic is the harmonic at its output less the one at its input carried through its linear gain at that frequency, as phasors in the frame of the output's fundamental. Each stage's fundamental ratio in the transient must agree with its ac gain within 0.5 dB and 5 degrees, or the trace fails. At every corner the largest difference was 0.11 dB and 0.3 degrees, in the MCS stage, which compresses most. The trace of the channel before attempt 25, with all five blocks extracted (``make harmonics`` at each corner):
 
 =================================================  ======  ======  ======
 Figure (dBc)                                       tt      ss      ff
@@ -325,17 +325,17 @@ MCS 1800 µm (attempt 26)                                −41.38  −44.77  −
 MCS 1800 µm, MLC 475 µm at l 1 µm                       −49.07  −44.14  −42.82  MLC struck; cancellation at MLD
 ======================================================  ======  ======  ======  ===================================
 
-Trials that the issue's plan had measured before, on the same kind of copy: 219 fF less on the MCS drain +0.3, 0.0 and +0.3 dB, a third more MBS current +0.6, −0.5 and +0.6 dB for 3.3 mW, and 165 mV more supply at ss +2.6 dB. CF at 9 × 9 and 11 × 11 µm on the kept design moved THD by less than 0.2 dB at every corner (peaking 1.04 and 0.84 dB at tt). The current moved from the follower to MCS is the lever of most worth: MCS's own HD2 goes about as vout/(8·I·R), so 0.5 mA more lowers it, and the follower's own HD2 rises less at tt and ss. The vbpc diode and the follower's width move the drain's rest level and trade ss against ff, 1 to 2 dB a step. A wider MCS (attempt 26) lowers the input noise by 14 nA but raises HD2 at tt and ff by 3 to 4 dB and the peaking past 1.0 dB. The last trial gave the best figures of all, but it narrows MLC, which the review struck as a lever (design review, L22), and its gain at ff came from the HD2 of MLD at the edge of saturation cancelling the rest, a balance that a corner or a mismatch sample away turns into a sum. It was not built.
+Trials measured earlier on the same kind of copy: 219 fF less on the MCS drain +0.3, 0.0 and +0.3 dB, a third more MBS current +0.6, −0.5 and +0.6 dB for 3.3 mW, and 165 mV more supply at ss +2.6 dB. CF at 9 × 9 and 11 × 11 µm on the kept design moved THD by less than 0.2 dB at every corner (peaking 1.04 and 0.84 dB at tt). The current moved from the follower to MCS is the lever of most worth: MCS's own HD2 goes about as vout/(8·I·R), so 0.5 mA more lowers it, and the follower's own HD2 rises less at tt and ss. The vbpc diode and the follower's width move the drain's rest level and trade ss against ff, 1 to 2 dB a step. A wider MCS (attempt 26) lowers the input noise by 14 nA but raises HD2 at tt and ff by 3 to 4 dB and the peaking past 1.0 dB. The last trial gave the best figures of all, but it narrows MLC, which the review struck as a lever (design review, L22), and its gain at ff came from the HD2 of MLD at the edge of saturation cancelling the rest, a balance that a corner or a mismatch sample away turns into a sum. It was not built.
 
-Attempts of the THD issue
-~~~~~~~~~~~~~~~~~~~~~~~~~
+Attempts 25 to 27
+~~~~~~~~~~~~~~~~~
 
 Each attempt was drawn and extracted, and traced with ``make harmonics`` at each corner, or with the same bench on a copy of the extracted netlists where the table says so. HD2 at tia_out, the buffer's own HD2, HD3 at the bus and THD at the bus in dBc; noise in nA, power in mW at tt.
 
 ==========================================  ======================  ======================  ======================  ======================  =====  =====================
 Attempt                                     HD2 at tia_out          buffer's own HD2        HD3 at the bus          THD at the bus          power  noise
 ==========================================  ======================  ======================  ======================  ======================  =====  =====================
-as issue 13 left it                         −47.87, −44.05, −45.03  −50.23, −50.52, −49.42  −49.32, −46.63, −48.42  −43.18, −41.03, −40.88  32.26  109.1, 101.3, 126.9
+before attempt 25                           −47.87, −44.05, −45.03  −50.23, −50.52, −49.42  −49.32, −46.63, −48.42  −43.18, −41.03, −40.88  32.26  109.1, 101.3, 126.9
 25, bus buffer's out on met1                −47.78, −44.01, −45.04  −52.01, −52.11, −51.01  −49.17, −46.51, −48.29  −43.73, −41.27, −41.27  32.26  109.1, 101.3, 126.9
 26, MCS 1800 µm (copy of 25's netlists)     −43.47, −48.67, −38.81  −51.68, −52.44, −50.82  −49.92, −48.84, −47.65  −41.38, −44.77, −37.53  32.49  94.8, 88.1, 110.0
 27, 0.5 mA from follower to MCS, kept       −61.08, −46.32, −44.02  −51.98, −52.11, −50.96  −49.41, −47.67, −47.61  −47.62, −43.26, −41.36  31.79  106.2, 98.8, 123.3
@@ -345,7 +345,7 @@ Attempt 26 was drawn with MCS as two arrays of 900 µm and gave −41.07, −44.
 
 The first redraw of attempt 27 failed LVS twice. The wider follower array, still aligned to the sink's left edge, overlapped MLC (``the ports out and vbpc are shorted; the ports out and vdd are shorted``). With the follower moved right, the header's vdd strap no longer reached the vdd sheet, which ended at XCC (``the device at (126.2, 46.29) reaches the rest of its net only through the well or substrate``). The follower now keeps RD's gap beside MLC, the vdd sheet reaches over the strap, and the strap is 5 µm wide instead of 8, so the pull-down still lands on the sink's drain plate. The planted case follower_header_on then no longer applied, because the header's comment beside it had changed, and its patch was written again against the new netlist and drawing.
 
-The trace of attempt 27 shows why ff stays short. At tt and ss the follower's own HD2 lies 160 to 177 degrees from the HD2 that it carries from d, and HD2 at tia_out falls to −61.1 dBc at tt. At ff, MCS's own HD2 is down to −51.0 dBc and d's HD2 (−49.8 dBc) is mostly carried from tia_in, with the opposite sign, so the follower's own HD2 (−50.1 dBc) arrives 17 degrees from it and the two add to −44.0 dBc at tia_out. The buffer's own HD2 (−51.0 dBc) then lifts the bus to −42.5 dBc of HD2, and HD3 at −47.6 dBc would hold THD near −44 dBc even with no HD2 at all. Reaching −44 dBc at ff would need the follower's and the buffer's own HD2 each about 6 dB lower, which takes current that the power budget of this issue does not leave, or a change of topology that the specification does not allow. The targets of −44 dBc at ss and ff and the design's −42 dBc at ff stay in the pending list with these figures.
+The trace of attempt 27 shows why ff stays short. At tt and ss the follower's own HD2 lies 160 to 177 degrees from the HD2 that it carries from d, and HD2 at tia_out falls to −61.1 dBc at tt. At ff, MCS's own HD2 is down to −51.0 dBc and d's HD2 (−49.8 dBc) is mostly carried from tia_in, with the opposite sign, so the follower's own HD2 (−50.1 dBc) arrives 17 degrees from it and the two add to −44.0 dBc at tia_out. The buffer's own HD2 (−51.0 dBc) then lifts the bus to −42.5 dBc of HD2, and HD3 at −47.6 dBc would hold THD near −44 dBc even with no HD2 at all. Reaching −44 dBc at ff would need the follower's and the buffer's own HD2 each about 6 dB lower, which takes current that the power budget of the THD targets does not leave, or a change of topology that the specification does not allow. The targets of −44 dBc at ss and ff and the design's −42 dBc at ff stay in the pending list with these figures.
 
 The model after attempt 27 reads −45.88, −39.91 and −44.93 dBc against the transistors' −47.62, −43.26 and −41.36 dBc (model bench, ``signoff sim signoff/rx.toml model`` at each corner), so thd_model misses −46 dBc at tt by 0.1 dB, and its error row reads 1.7, 3.4 and −3.6 dB against ±3 dB. The buffer's part still agrees within 0.3 dB of the trace (model_buffer_hd2). The error is the core's part. The model takes the core's harmonics open-loop and divides them by 1 + T at their own frequency. The crossover lies at 63 to 65 MHz, so at 70 MHz T is about 0.9 at −120 degrees and 1 + T is below 1 in magnitude: the loop does not reduce HD2 there, and the closed-loop HD2 is a difference of nearly equal phasors, which the model's fitted loop places within a few degrees but not within the 1 dB that such a difference needs. The row is a stretch row of the project's own and gates nothing. It stays printed as missed.
 
@@ -477,7 +477,7 @@ ff, 3.465 V, 0 °C, passives high       61.88     94.2       0.98       56.3  56
 
 Every row holds. Against the table above, where only the core was extracted, the drawn switches, bias and buffer cost 0.2 to 1.2 dB of THD, add 3.0 to 3.4 nA of noise and take 0.5 to 0.6 degrees of phase margin. The function bench gave both selections within 0.1 dB of the zt35 above and at most 10.8 nA into the bus with oe low (sf at 85 °C). The least bandwidth is still at ss and 85 °C (77.3 MHz), the least THD is at ss, 85 °C with the passives low (−40.3 dBc), and the highest peaking, 1.10 dB at ff and 0 °C, leaves 0.40 dB to the row. zt35 reaches 61.91 dBΩ at ss and 85 °C, 0.59 dB inside its limit.
 
-After attempt 27 of the THD issue, ``make crossings`` ran the four benches on the five extracted blocks once more (13 min 30 s).
+After attempt 27, ``make crossings`` ran the four benches on the five extracted blocks once more (13 min 30 s).
 
 =====================================  ========  =========  =========  ====  ======  ========  =========
 Crossing, attempt 27                   zt35      f3db       peaking    A0    PM      THD       noise

@@ -240,4 +240,4 @@ The plan of the channel was reviewed before design work by reading the requireme
      - high
      - The levers are ordered by measured worth: headroom at ss, the buffer's output node, the core's own HD2. The drain wiring is struck.
      - each attempt recorded with its trace at tt, ss and ff
-     - open at ff: attempts 25 to 27 took THD from −43.2, −41.0, −40.9 to −47.6, −43.3, −41.4 dBc at tt, ss and ff; at ff the follower's and the buffer's own HD2 and HD3 of −47.6 dBc hold it (design notes, Attempts of the THD issue; pending thd_margin)
+     - open at ff: attempts 25 to 27 took THD from −43.2, −41.0, −40.9 to −47.6, −43.3, −41.4 dBc at tt, ss and ff; at ff the follower's and the buffer's own HD2 and HD3 of −47.6 dBc hold it (design notes, Attempts 25 to 27; pending thd_margin)
