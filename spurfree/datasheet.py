@@ -49,13 +49,18 @@ def corners(config):
     return found + settings.get("corner", [])
 
 
-def values(path):
+def values(path, netlists=None):
+    """{row: [(where, value)]} of a run's values.csv; netlists, if given, gets {row: netlist}."""
     if not path.is_file():
         raise DatasheetError(f"{path} is missing; run make test first")
     table = {}
     with open(path, newline="") as handle:
         for line in csv.DictReader(handle):
             table.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+            if netlists is not None:
+                if not line.get("netlist"):
+                    raise DatasheetError(f"{path} gives no netlist for row {line['row']}")
+                netlists[line["row"]] = line["netlist"]
     return table
 
 
@@ -65,13 +70,31 @@ def report(path):
     return json.loads(path.read_text())
 
 
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:,-?0\.?0*e[-+]?0+)?")
+
+
 def printed(log):
+    """{name: [values]} of the 'name = number' lines of a log, as meas and print write them."""
     found = {}
     for line in Path(log).read_text().splitlines():
-        match = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        match = PRINTED.match(line)
         if match:
-            found[match[1]] = float(match[2])
+            number = NUMBER.fullmatch(match[2])
+            found.setdefault(match[1].lower(), []).append(float(number[1]) if number else math.nan)
     return found
+
+
+def one(found, name, where):
+    """The value printed under a name; a name printed twice must agree to print precision."""
+    every = found.get(name)
+    if not every:
+        raise DatasheetError(f"{where} printed no {name}")
+    if not all(math.isfinite(value) for value in every):
+        raise DatasheetError(f"{where} printed {name} without a number")
+    if max(every) - min(every) > 1e-4 * max(abs(value) for value in every):
+        raise DatasheetError(f"{where} printed {len(every)} different values of {name}")
+    return every[-1]
 
 
 def commit():
@@ -89,6 +112,65 @@ def commit():
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
+def nominal(row):
+    """Whether a row is measured once at each of tt, ss and ff, with no conditions or samples of its own."""
+    return not row.get("at") and not row.get("samples") and set(row.get("corners", CORNERS)) >= set(CORNERS)
+
+
+class SignoffRun:
+    """The rows and bench logs of one run of ``signoff run signoff/rx.toml``."""
+
+    def __init__(self, folder, rows):
+        self.folder = Path(folder)
+        self.rows = rows
+        self.netlists = {}
+        self.measured = values(self.folder / "spec" / "values.csv", self.netlists)
+
+    def row(self, name):
+        row = next((row for row in self.rows if row["name"] == name), None)
+        if row is None:
+            raise DatasheetError(f"signoff/rx.toml has no row {name}")
+        found = self.measured.get(name)
+        if not found:
+            raise DatasheetError(f"row {name} has no values in {self.folder}/spec/values.csv")
+        return row, found
+
+    def at_corners(self, name):
+        _, found = self.row(name)
+        result = []
+        for corner in CORNERS:
+            here = [value for where, value in found if where == corner]
+            if len(here) != 1:
+                raise DatasheetError(f"row {name} has {len(here)} values at {corner} in {self.folder}/spec/values.csv")
+            result.append(here[0])
+        return result
+
+    def printed(self, bench, corner):
+        folder = self.folder / "spec" / bench / corner
+        logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
+        if not logs:
+            raise DatasheetError(f"{folder} holds no log, so the run lacks the {bench} bench at {corner}")
+        found = {}
+        for log in logs:
+            for name, every in printed(log).items():
+                found.setdefault(name, []).extend(every)
+        return found
+
+    def figure(self, figure):
+        """A figure (BENCH.NAME) at tt, ss and ff, and the row that gives it, from the row's values where
+        there is such a row and from the bench's logs where there is none."""
+        row = next((row for row in self.rows if row["figure"] == figure and nominal(row)), None)
+        if row:
+            return self.at_corners(row["name"]), row
+        bench, _, name = figure.partition(".")
+        return [one(self.printed(bench, corner), name, f"the {bench} bench at {corner} in {self.folder}")
+                for corner in CORNERS], None
+
+    def source(self, name):
+        row, _ = self.row(name)
+        return source(row, self.netlists.get(name))
 
 
 # judging a row
@@ -135,8 +217,25 @@ def description(row):
     return re.sub(r"\s*\([^()]*\)$", "", row["about"])
 
 
-def source(row):
-    return "model" if row["figure"].startswith("model.") else "transistors, extracted blocks"
+def source(row, netlist=None):
+    """Whether a row's figure comes from the model, the schematic or the extracted layout."""
+    if row["figure"].startswith("model."):
+        return "model of the schematic" if netlist == "schematic" else "model"
+    return "schematic" if netlist == "schematic" else "extracted layout"
+
+
+def worst_corner(found):
+    """The corner of the highest of three values given in the order of CORNERS."""
+    return CORNERS[list(found).index(worst(found, higher_is_worse=True))]
+
+
+def ranking(model, transistors):
+    """A sentence for the distortion plot where the model's worst corner is not the transistors'."""
+    model_worst, transistors_worst = worst_corner(model), worst_corner(transistors)
+    if model_worst == transistors_worst:
+        return ""
+    return (f" The model's THD at 1 Vpp is worst at {model_worst} and the transistors' at {transistors_worst}, "
+            "so the lines give the trend with amplitude and the markers the level at each corner.")
 
 
 # text
@@ -175,15 +274,15 @@ def save(figure, path):
     plt.close(figure)
 
 
-def plot_transimpedance(models, runs, path):
+def plot_transimpedance(models, folder, path):
     figure, axes = canvas()
     frequency = np.logspace(6, 9, 400)
     for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
-        plot = read_raw(runs[corner] / "ac.raw")[0]
+        plot = read_raw(folder / corner / "ac.raw")[0]
         measured = np.real(plot["frequency"])
         keep = (measured >= 1e6) & (measured <= 1e9)
         axes.semilogx(measured[keep], 20 * np.log10(np.abs(plot["v(bus)"][keep])), color=color,
-                      label=f"{corner}, extracted blocks")
+                      label=f"{corner}, extracted layout")
         axes.semilogx(frequency, equations.transimpedance_db(models[corner], frequency), "--",
                       color=color, label=f"{corner}, model")
     axes.axvspan(*BAND_HZ, color="0.9", zorder=0)
@@ -228,20 +327,29 @@ def plot_noise(models, path):
     save(figure, path)
 
 
-def plot_distortion(records, path):
-    figure, axes = canvas()
+def plot_distortion(records, transistors, path):
+    """The model's amplitude sweeps as lines, and the transistors' THD at 1 Vpp as markers."""
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.6), dpi=100)
     for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
         sweep = records[corner]["sweep"]
         amplitude = [row["vpp"] for row in sweep]
-        axes.plot(amplitude, [row["thd_dbc"] for row in sweep], color=color, label=f"THD {corner}")
+        axes.plot(amplitude, [row["thd_dbc"] for row in sweep], color=color,
+                  label=f"THD {corner}, model (make model)")
         if corner == "tt":
-            axes.plot(amplitude, [row["hd2_dbc"] for row in sweep], ":", color=color, label="HD2 tt")
-            axes.plot(amplitude, [row["hd3_dbc"] for row in sweep], "-.", color=color, label="HD3 tt")
+            axes.plot(amplitude, [row["hd2_dbc"] for row in sweep], ":", color=color,
+                      label="HD2 tt, model (make model)")
+            axes.plot(amplitude, [row["hd3_dbc"] for row in sweep], "-.", color=color,
+                      label="HD3 tt, model (make model)")
+    for corner, color, measured in zip(CORNERS, ("C0", "C1", "C2"), transistors):
+        axes.plot([1.0], [measured], "o", color=color, markeredgecolor="k",
+                  label=f"THD {corner}, extracted layout (signoff run, thd row)")
     axes.axhline(-36, color="k", linewidth=0.8)
     axes.set_xlabel("output amplitude at the bus (Vpp)")
     axes.set_ylabel("distortion (dBc)")
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2, loc="upper center", bbox_to_anchor=(0.5, -0.16))
     save(figure, path)
 
 
@@ -283,6 +391,139 @@ PINS = [
 ]
 
 
+SUPPLY = [
+    ("vdd to the bus at 1 MHz", "supply.psr1_db", "dB"),
+    ("vdd to the bus at 17.5 MHz", "supply.psr17_db", "dB"),
+    ("vdd to the bus at 35 MHz", "supply.psr35_db", "dB"),
+    ("vdd to the bus at 52.5 MHz", "supply.psr52_db", "dB"),
+    ("vdd to the bus, worst over 17.5 to 52.5 MHz", "supply.psr_band_db", "dB"),
+    ("vdd at 35 MHz, referred to the input", "supply.psr35_input_db", "dB(A/V)"),
+]
+GROUND = [
+    ("vss moved against the elements' return", "supply.gnd_db", "dB"),
+    ("elements returned to vss", "supply.gnd_local_db", "dB"),
+]
+CURRENTS = [
+    ("35 MHz current in vdd", "thd.ivdd35_mapp", "mA pp"),
+    ("35 MHz current in vss", "thd.ivss35_mapp", "mA pp"),
+]
+OVERLOAD = [
+    ("bus within 10 mV of rest after the burst", "overload.overload_ns", "ns"),
+    ("bus within 1 mV of rest after the burst", "overload.settle_1mv_ns", "ns"),
+    ("highest tia_in", "overload.tia_in_max_v", "V"),
+    ("lowest tia_in", "overload.tia_in_min_v", "V"),
+    ("highest bus", "overload.bus_max_v", "V"),
+    ("lowest bus", "overload.bus_min_v", "V"),
+]
+CROSSTALK = [("crosstalk onto the bus", "crosstalk.crosstalk_db", "dB")]
+
+
+def corner_table(run, entries):
+    lines = [(label, *(number(value) for value in run.figure(figure)[0]), unit) for label, figure, unit in entries]
+    return table(("Figure", *CORNERS, "Unit"), lines)
+
+
+def row_table(run, names):
+    lines = []
+    for name in names:
+        row, found = run.row(name)
+        value, where, margin = judge(row, found)
+        lines.append((description(row), limit_text(row), number(value), where, number(margin), row.get("unit", "")))
+    return table(("Row", "Limit", "Worst", "Where", "Margin", "Unit"), lines)
+
+
+def neighbours(run):
+    """Supply, ground, supply current, overload and a second channel on the bus, from the signoff run."""
+    return [
+        "Supply rejection",
+        "================",
+        "",
+        "The supply bench puts 1 V of ac on vdd against the channel's vss and reads the bus, with the "
+        "elements at rest. The figures are the bus per volt on vdd. The last line divides the 35 MHz "
+        "figure by the transimpedance of the same deck, which gives the element current that makes the "
+        f"same signal at the bus. They come from the signoff run above, on the {run.source('psr35')}.",
+        "",
+        corner_table(run, SUPPLY),
+        "",
+        row_table(run, ("psr35", "psr_band")),
+        "",
+        "Ground",
+        "======",
+        "",
+        "The same bench moves the channel's vss by 1 V of ac against the return of the elements and reads "
+        "the bus against the channel's vss, as a stage on that ground sees it. It then returns the "
+        "elements to the channel's vss and repeats the measurement. The return of the elements must be "
+        "the channel's own vss, because any voltage between the two reaches the bus as the first line "
+        f"gives. The figures come from the signoff run above, on the {run.source('psr35')}.",
+        "",
+        corner_table(run, GROUND),
+        "",
+        "Supply current at full swing",
+        "============================",
+        "",
+        "With 1 Vpp at the bus the channel's current in vdd and in vss has a 35 MHz part, given below "
+        "peak to peak. The rails of an array carry it summed over the channels that drive at once, and "
+        "their width and decoupling are sized from these figures. They come from the thd bench of the "
+        f"signoff run above, on the {run.source('thd')}.",
+        "",
+        corner_table(run, CURRENTS),
+        "",
+        "Overload",
+        "========",
+        "",
+        "The overload bench drives the selected element with a burst of five cycles at 35 MHz and ten "
+        "times full scale (full scale gives 1 Vpp at the bus). It gives the time from the end of the burst "
+        "until the bus stays within 10 mV of its rest level, and within 1 mV, and the extremes that tia_in "
+        f"and the bus reach. The figures come from the signoff run above, on the {run.source('overload_ns')}.",
+        "",
+        corner_table(run, OVERLOAD),
+        "",
+        row_table(run, ("overload_ns",)),
+        "",
+        "Two channels on one bus",
+        "=======================",
+        "",
+        "The channels of one column share the bus. The crosstalk bench places two channels on one bus, "
+        f"and its figure comes from the signoff run above, on the {run.source('crosstalk_disabled')}.",
+        "",
+        corner_table(run, CROSSTALK),
+        "",
+        row_table(run, ("crosstalk_disabled",)),
+        "",
+    ]
+
+
+COMPARISON = [
+    ("transimpedance at 35 MHz, model", "zt35_db", None, "dBΩ"),
+    ("transimpedance at 35 MHz, transistors", "zt35_transistors_db", "ac.zt35_db", "dBΩ"),
+    ("model minus transistors", "zt35_error_db", "model.zt35_error_db", "dB"),
+    ("upper −3 dB frequency, model", "f3db_mhz", "model.f3db_mhz", "MHz"),
+    ("THD at 1 Vpp, long record of the model", "thd_dbc", "model.thd_dbc", "dBc"),
+    ("THD at 1 Vpp, channel transient", "thd_transistors_dbc", "thd.thd_dbc", "dBc"),
+    ("model minus transistors", "thd_error_db", "model.thd_error_db", "dB"),
+    ("spur-free dynamic range, long record", "sfdr_db", None, "dB"),
+    ("input-referred noise of the model, 17.5 to 52.5 MHz", "inoise_na", None, "nA"),
+    ("output noise of the model at the bus, 17.5 to 52.5 MHz", "vn_uv", None, "µV"),
+    ("dynamic range, 1 Vpp over the output noise", "dr_db", "model.dr_db", "dB"),
+]
+
+
+def comparison(run, figures):
+    """The model against the transistors, each line from the signoff run's row where one gives the
+    figure, and from make model's runs where none does."""
+    lines = []
+    for label, key, figure, unit in COMPARISON:
+        row = next((row for row in run.rows if figure and row["figure"] == figure and nominal(row)), None)
+        if row:
+            found = run.at_corners(row["name"])
+            made = f"signoff run, row {row['name']}"
+        else:
+            found = [one(figures[corner], key, f"make model at {corner}") for corner in CORNERS]
+            made = "make model"
+        lines.append((label, *(number(value, 4) for value in found), unit, made))
+    return lines
+
+
 def corner_text(corner):
     parts = [f"{corner['vdd']:g} V", f"{corner['temp']:g} °C"]
     if corner.get("res"):
@@ -299,7 +540,7 @@ def write(arguments):
     config = ROOT / "signoff" / "rx.toml"
 
     rows = specification(config)
-    measured = values(run / "spec" / "values.csv")
+    signoff = SignoffRun(run, rows)
     verdict = report(run / "report.json")
     blocks = {block: report(Path(arguments.blocks) / block / "report.json") for block in DRAWN}
     channel = report(Path(arguments.blocks) / "rx_channel" / "report.json")
@@ -317,16 +558,16 @@ def write(arguments):
     models = {corner: load(model_file(folder, corner)) for corner in CORNERS}
     figures = {corner: printed(runs[corner] / "command.log") for corner in CORNERS}
 
-    plot_transimpedance(models, runs, doc / "transimpedance.png")
-    plot_noise(models, doc / "input_noise.png")
-    plot_distortion(records, doc / "distortion.png")
-    plot_spectrum(records["tt"], np.load(folder / "spectrum-tt.npy"), doc / "spectrum.png")
-    plot_wake(run / "spec" / "powerdown", doc / "wake.png")
+    around = neighbours(signoff)
+    thd, _ = signoff.figure("thd.thd_dbc")
+    model_thd = [next(row["thd_dbc"] for row in records[corner]["sweep"] if row["vpp"] == 1.0) for corner in CORNERS]
+    sweep_tt = {row["vpp"]: row for row in records["tt"]["sweep"]}
+    comparison_rows = comparison(signoff, figures)
 
     results = []
     powerdown = []
     for row in rows:
-        found = measured.get(row["name"])
+        found = signoff.measured.get(row["name"])
         if not found:
             results.append((description(row), limit_text(row), "not measured", "", "", row.get("unit", ""),
                             source(row)))
@@ -334,7 +575,7 @@ def write(arguments):
         value, where, margin = judge(row, found)
         kind = " (stretch)" if row.get("stretch") else ""
         results.append((description(row) + kind, limit_text(row), number(value), where, number(margin),
-                        row.get("unit", ""), source(row)))
+                        row.get("unit", ""), signoff.source(row["name"])))
         if row["figure"].startswith("powerdown."):
             powerdown.append((description(row), limit_text(row), number(value), where, number(margin),
                               row.get("unit", "")))
@@ -366,23 +607,9 @@ def write(arguments):
         ("buffer and output switch HD2", "buffer_hd2_dbc", "dBc"),
         ("buffer and output switch HD3", "buffer_hd3_dbc", "dBc"),
     ]
-    comparison = [
-        ("transimpedance at 35 MHz, model", "zt35_db", "dBΩ"),
-        ("transimpedance at 35 MHz, transistors", "zt35_transistors_db", "dBΩ"),
-        ("model minus transistors", "zt35_error_db", "dB"),
-        ("upper −3 dB frequency, model", "f3db_mhz", "MHz"),
-        ("THD at 1 Vpp, long record of the model", "thd_dbc", "dBc"),
-        ("THD at 1 Vpp, channel transient", "thd_transistors_dbc", "dBc"),
-        ("model minus transistors", "thd_error_db", "dB"),
-        ("spur-free dynamic range, long record", "sfdr_db", "dB"),
-        ("input-referred noise, 17.5 to 52.5 MHz", "inoise_na", "nA"),
-        ("output noise at the bus, 17.5 to 52.5 MHz", "vn_uv", "µV"),
-        ("dynamic range, 1 Vpp over the output noise", "dr_db", "dB"),
-    ]
-
     def corner_rows(names):
-        return [(label, *(number(figures[corner][key], 4) for corner in CORNERS), unit)
-                for label, key, unit in names]
+        return [(label, *(number(one(figures[corner], key, f"make model at {corner}"), 4) for corner in CORNERS),
+                 unit) for label, key, unit in names]
 
     spread_rows = []
     for figure, label in (("thd_dbc", "THD at 35 MHz, 1 Vpp"), ("zt35_db", "transimpedance at 35 MHz")):
@@ -426,7 +653,7 @@ def write(arguments):
             "",
         ]
 
-    sweep_tt = {row["vpp"]: row for row in records["tt"]["sweep"]}
+
     lines = [
         f".. generated by {GENERATOR} from the runs that it names; edit the generator, not this file",
         "",
@@ -456,8 +683,9 @@ def write(arguments):
         f"The table is read from ``signoff run signoff/rx.toml`` ({run}/spec/values.csv) of {made}, whose "
         f"verdict was SIGNOFF {verdict['verdict']}. Every transistor figure simulates the five drawn blocks "
         "extracted from their layout, with the parallel fingers of each extraction merged into one device "
-        "(make extract), and the wires between blocks as extracted from the drawn channel (make wires). The model figures come from the model bench of the same run. The worst value and its "
-        "margin are taken over every corner and sample, and a negative margin is a miss.",
+        "(make extract), and the wires between blocks as extracted from the drawn channel (make wires). "
+        "The model figures come from the model bench of the same run. The worst value and its margin are "
+        "taken over every corner and sample, and a negative margin is a miss.",
         "",
         table(("Row", "Limit", "Worst", "Where", "Margin", "Unit", "Source"), results),
         "",
@@ -468,6 +696,7 @@ def write(arguments):
         "",
         table(("Figure", "Corner", "Samples", "Mean", "σ", "Range", "Worst"), spread_rows),
         "",
+        *around,
         "Power-down",
         "==========",
         "",
@@ -478,14 +707,16 @@ def write(arguments):
         "follower's drain and a small pull-down on tia_out hold the amplifier off. When pd falls, the "
         "filters of the bias lines set the wake-up. The powerdown bench runs the channel, raises pd while "
         "another driver holds the bus through 10 kΩ at four levels between the rails, and lowers it again, "
-        "with iref fed from a PMOS mirror on vdd. Its rows, from the run above:",
+        "with iref fed from a PMOS mirror on vdd. Its rows, from the signoff run above on the "
+        f"{signoff.source('wake')}:",
         "",
         table(("Row", "Limit", "Worst", "Where", "Margin", "Unit"), powerdown),
         "",
         ".. figure:: wake.png",
         "",
-        "   Bus and supply current of the powerdown bench at tt, ss and ff, pd high over the shaded span. "
-        "The element carries 100 µA at 35 MHz throughout.",
+        "   Bus and supply current of the powerdown bench in the signoff run above, on the "
+        f"{signoff.source('wake')}, at tt, ss and ff, pd high over the shaded span. The element carries "
+        "100 µA at 35 MHz throughout.",
         "",
         "Each drawn block is also judged alone by ``signoff run signoff/BLOCK.toml`` of the same commit: "
         "zero DRC errors, an LVS match and a row of its own on the extracted block (Layout).",
@@ -505,13 +736,15 @@ def write(arguments):
         "Every parameter is taken in the same run and at the same corner from block simulations: the "
         "extracted core's open-loop two-port with the bus buffer, output switch and bias in place, the "
         "switch's two-port, .noise of the core, and a 35 MHz transient of the core with its input driven "
-        "for 1 Vpp at the bus. Nothing is fitted to the whole channel. The tables are read from "
+        "for 1 Vpp at the bus. Nothing is fitted to the whole channel. The parameters are read from "
         "``signoff sim signoff/rx.toml model --corner C`` (make model) of "
-        f"{made}. The long records are {records['tt']['points']} points over {records['tt']['periods']} "
+        f"{made}, as are the comparison's lines that name make model. A line that a row of the signoff run "
+        "also gives is taken from that run. The long records are "
+        f"{records['tt']['points']} points over {records['tt']['periods']} "
         f"periods of 35 MHz with the model's noise drawn from seed {records['tt']['seed']} "
         "(``python3 -m spurfree.records``, make model).",
         "",
-        table(("Model against transistors", *CORNERS, "Unit"), corner_rows(comparison)),
+        table(("Model against transistors", *CORNERS, "Unit", "Run"), comparison_rows),
         "",
         table(("Parameter", *CORNERS, "Unit"), corner_rows(parameters)),
         "",
@@ -520,25 +753,28 @@ def write(arguments):
         "",
         ".. figure:: transimpedance.png",
         "",
-        "   Transimpedance from ele0 to the bus at tt, ss and ff: the channel's ac run on the extracted "
-        "blocks (solid) and the model (dashed). The band is shaded.",
+        "   Transimpedance from ele0 to the bus at tt, ss and ff: the ac bench of the signoff run above on "
+        f"the {signoff.source('zt35')} (solid) and the model of make model (dashed). The band is shaded.",
         "",
         ".. figure:: input_noise.png",
         "",
-        "   Input-referred noise current density of the model at tt, ss and ff.",
+        "   Input-referred noise current density of the model at tt, ss and ff (make model).",
         "",
         ".. figure:: distortion.png",
         "",
-        "   THD at 35 MHz against the amplitude at the bus from long records of the model, with HD2 and "
-        "HD3 at tt. The model scales each stage's harmonics from those measured at 1 Vpp, as a weak "
-        f"nonlinearity, so it says nothing about clipping. At 1.5 Vpp and tt it gives "
-        f"{number(sweep_tt[1.5]['thd_dbc'])} dBc.",
+        "   THD at 35 MHz against the amplitude at the bus. The lines are long records of the model "
+        "(make model), with HD2 and HD3 at tt. The markers are the thd row of the signoff run above at "
+        f"1 Vpp on the {signoff.source('thd')}, "
+        + ", ".join(f"{number(value)} dBc at {corner}" for corner, value in zip(CORNERS, thd))
+        + ". The model scales each stage's harmonics from those measured at 1 Vpp, as a weak nonlinearity, "
+        f"so it says nothing about clipping. At 1.5 Vpp and tt it gives {number(sweep_tt[1.5]['thd_dbc'])} dBc."
+        + ranking(model_thd, thd),
         "",
         ".. figure:: spectrum.png",
         "",
-        f"   Spectrum of the model's long record at tt and 1 Vpp: THD {number(records['tt']['thd_dbc'])} dBc, "
-        f"spur-free dynamic range {number(records['tt']['sfdr_db'])} dB, dynamic range "
-        f"{number(records['tt']['dr_db'])} dB.",
+        "   Spectrum of the model's long record at tt and 1 Vpp (make model), with a spur-free dynamic "
+        f"range of {number(records['tt']['sfdr_db'])} dB. The model's THD and dynamic range at tt are in the "
+        "comparison above.",
         "",
         "Layout",
         "======",
@@ -581,6 +817,14 @@ def write(arguments):
             key, _, reason = line.partition(" ")
             lines.append(f"- ``{key}``: {reason.strip()}")
     lines.append("")
+
+    # the text is made before the first plot is written, so a run that lacks a figure leaves doc/ as it was
+    plot_transimpedance(models, run / "spec" / "ac", doc / "transimpedance.png")
+    plot_noise(models, doc / "input_noise.png")
+    plot_distortion(records, thd, doc / "distortion.png")
+    plot_spectrum(records["tt"], np.load(folder / "spectrum-tt.npy"), doc / "spectrum.png")
+    plot_wake(run / "spec" / "powerdown", doc / "wake.png")
+
     (doc / "datasheet.rst").write_text("\n".join(lines))
 
 
