@@ -50,6 +50,8 @@ The first core deck of the model bench wrote the integrated noise in place of th
 
 The first datasheet listed every fault as caught by "spec", because it cut the faults check's text at its first colon, which also separates a check from its row (``spec:f3db``). Fix: the generator reads the check and row up to the colon that ends them, and a unit test holds both forms.
 
+The datasheet of e451a00 gave THD at ss as −43.3 dBc where the thd row of CI read −43.4 dBc. Its list of open items quoted ``make harmonics`` of an earlier commit, and its comparison of the model with the transistors took the transistor figures from ``make model``. Fix: a figure that a row of ``signoff run signoff/rx.toml`` also gives is taken from that run's values.csv, each table, plot and caption names the run that made its figures, and the Source column says whether a row comes from the model, the schematic or the extracted layout. The distortion plot now carries the thd row at 1 Vpp as markers beside the model's sweep, because the model puts its worst corner at ss (−39.99 dBc) where the transistors are worst at ff (−41.3 dBc).
+
 Thermal noise of a fully-on switch
 ----------------------------------
 

@@ -77,7 +77,7 @@ make test                    # unit tests, then signoff run on every configurati
 
 On a fresh clone either command first makes the Python environment build/venv with the packages pinned in requirements.txt, and draws and extracts the five blocks. Both steps are repeated only when requirements.txt or a block's drawing, netlist or configuration changes. `make test` also extracts the whole channel and writes its abstract.
 
-`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make harmonics CORNER=tt` runs the THD transient and prints the harmonics at every node from tia_in to the bus and those that each stage adds itself (build/harmonics/CORNER), outside CI. `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test`, `make model` and `make mismatch`, writes doc/datasheet.rst and its plots from those runs. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws the five blocks into build/layout/BLOCK.gds and the channel that places them into build/layout/rx_channel.gds, `make extract` checks and extracts each block through signoff, and `make picture` redraws doc/BLOCK_layout.png for each block and for the channel. `make wires` extracts the whole channel flat and rewrites the wire section of circuits/rx_channel.spice from it, and `make abstract` writes its LEF abstract build/abstract/rx_channel.lef with Magic. `make mismatch` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff (build/mismatch), outside CI. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
+`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make harmonics CORNER=tt` runs the THD transient and prints the harmonics at every node from tia_in to the bus and those that each stage adds itself (build/harmonics/CORNER), outside CI. `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test`, `make model` and `make mismatch`, writes doc/datasheet.rst and its plots from those runs. It takes every figure that a row of the signoff run gives from that run, and it stops without writing anything when a run lacks a figure that the datasheet prints, such as those of the supply, overload and crosstalk benches. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws the five blocks into build/layout/BLOCK.gds and the channel that places them into build/layout/rx_channel.gds, `make extract` checks and extracts each block through signoff, and `make picture` redraws doc/BLOCK_layout.png for each block and for the channel. `make wires` extracts the whole channel flat and rewrites the wire section of circuits/rx_channel.spice from it, and `make abstract` writes its LEF abstract build/abstract/rx_channel.lef with Magic. `make mismatch` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff (build/mismatch), outside CI. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
 
 The tools are ngspice 45, Magic, netgen, KLayout and xschem, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout pictures doc/BLOCK_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run checks for the tools and the kit, runs `make test` on its clean clone, rebuilds the device tables and sizes, and runs `make tia CORNER=tt` on a second fresh clone.
 
