@@ -20,7 +20,7 @@ pd powers the channel down. Both elements are then held at vss by their shunt sw
 
 ## Results
 
-The figures below come from `signoff run signoff/rx.toml` in CI on a clean clone, with all five blocks drawn and extracted, and agree with doc/datasheet.rst, which `make datasheet` writes from the same run with the worst value and margin of every row, the model's parameters and the curves. Each block's extracted netlist, with its parallel fingers merged into one device (build/extracted/BLOCK.merged.spice, written by `make extract`), is simulated in place of its schematic. The wires between blocks are the capacitances that the drawn channel's extraction adds to its blocks (`make wires`), and the part of the follower's p-well junction that extraction leaves out is an estimate. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
+The figures below come from `signoff run signoff/rx.toml` in CI on a clean clone, with all five blocks drawn and extracted, and agree with the datasheet, which `make datasheet` writes from the same run with the worst value and margin of every row, the model's parameters and the curves. Each block's extracted netlist, with its parallel fingers merged into one device (build/extracted/BLOCK.merged.spice, written by `make extract`), is simulated in place of its schematic. The wires between blocks are the capacitances that the drawn channel's extraction adds to its blocks (`make wires`), and the part of the follower's p-well junction that extraction leaves out is an estimate. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The loop gain at low frequency (A0) is 49, 56 and 39 at tt, ss and ff, with a ph
 
 The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.24 to 0.25 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
 
-The worst THD over corners is −41.3 dBc (ff) and over the locked mismatch samples −40.7 dBc (ff). 40 samples at ss and at ff (`make mismatch` of e451a00) give −41.4 dBc at worst at ss (sample 31) and −40.4 dBc at ff (sample 17). The design's own target of −42 dBc at every corner is met at tt and ss and missed by 0.7 dB at ff after attempts 20 to 27, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and doc/design_notes.rst records the attempts. The harmonic trace of the extracted channel (`make harmonics`, design notes, Where THD is made) shows where THD is made. At tt and ss the native follower's own HD2 cancels part of the MCS drain's, and HD2 at tia_out is −60.8 and −46.5 dBc. At ff the two add, to −43.9 dBc. The bus buffer adds −52.1, −52.2 and −51.1 dBc of HD2 of its own in place at tt, ss and ff, and the output switch −58.0, −56.1 and −63.8 dBc, and HD3 at the bus is −49.4, −47.7 and −47.6 dBc. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there, with THD of −42.2 dBc at worst (sf, 85 °C, design notes).
+The worst THD over corners is −41.3 dBc (ff) and over the locked mismatch samples −40.7 dBc (ff). 40 samples at ss and at ff (`make mismatch` of e451a00) give −41.4 dBc at worst at ss (sample 31) and −40.4 dBc at ff (sample 17). The design's own target of −42 dBc at every corner is met at tt and ss and missed by 0.7 dB at ff after attempts 20 to 27, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and the design notes record the attempts (THD margin at every corner, Attempts 25 to 27). The harmonic trace of the extracted channel (`make harmonics`, design notes, Where THD is made) shows where THD is made. At tt and ss the native follower's own HD2 cancels part of the MCS drain's, and HD2 at tia_out is −60.8 and −46.5 dBc. At ff the two add, to −43.9 dBc. The bus buffer adds −52.1, −52.2 and −51.1 dBc of HD2 of its own in place at tt, ss and ff, and the output switch −58.0, −56.1 and −63.8 dBc, and HD3 at the bus is −49.4, −47.7 and −47.6 dBc. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there, with THD of −42.2 dBc at worst (sf, 85 °C, design notes).
 
 ## Use
 
@@ -77,7 +77,7 @@ make test                    # unit tests, then signoff run on every configurati
 
 On a fresh clone either command first makes the Python environment build/venv with the packages pinned in requirements.txt, and draws and extracts the five blocks. Both steps are repeated only when requirements.txt or a block's drawing, netlist or configuration changes. `make test` also extracts the whole channel and writes its abstract.
 
-`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make harmonics CORNER=tt` runs the THD transient and prints the harmonics at every node from tia_in to the bus and those that each stage adds itself (build/harmonics/CORNER), outside CI. `make supply CORNER=tt` runs the supply bench on the channel and again on copies of its netlists in which the vdd terminals of each device group are moved to a port of their own (build/supply), and prints each group's share of the gain from vdd to the bus at 17.5, 35 and 52.5 MHz beside the whole channel's figure, outside CI. It fails when the shares add to more than 0.1 dB away from that figure. `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test`, `make model` and `make mismatch`, writes doc/datasheet.rst and its plots from those runs. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws the five blocks into build/layout/BLOCK.gds and the channel that places them into build/layout/rx_channel.gds, `make extract` checks and extracts each block through signoff, and `make picture` redraws doc/BLOCK_layout.png for each block and for the channel. `make wires` extracts the whole channel flat and rewrites the wire section of circuits/rx_channel.spice from it, and `make abstract` writes its LEF abstract build/abstract/rx_channel.lef with Magic. `make mismatch` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff (build/mismatch), outside CI. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
+`make tia` takes CORNER as tt, ss or ff and TEMP in °C (default: the corner's own). `make harmonics CORNER=tt` runs the THD transient and prints the harmonics at every node from tia_in to the bus and those that each stage adds itself (build/harmonics/CORNER), outside CI. `make supply CORNER=tt` runs the supply bench on the channel and again on copies of its netlists in which the vdd terminals of each device group are moved to a port of their own (build/supply), and prints each group's share of the gain from vdd to the bus at 17.5, 35 and 52.5 MHz beside the whole channel's figure, outside CI. It fails when the shares add to more than 0.1 dB away from that figure. `make model` runs the model bench at each corner (build/model/CORNER) and the model's long records, an amplitude sweep from 0.1 to 1.5 Vpp and a spectrum at 1 Vpp (build/model/records.json). `make datasheet`, after `make test`, `make model` and `make mismatch`, writes doc/datasheet.rst and its plots from those runs. It takes every figure that a row of the signoff run gives from that run, and it stops without writing anything when a run lacks a figure that the datasheet prints, such as those of the supply, overload and crosstalk benches. `make gmid` sweeps the three devices at each corner and writes the sizing table doc/sizing.rst. `make layout` draws the five blocks into build/layout/BLOCK.gds and the channel that places them into build/layout/rx_channel.gds, `make extract` checks and extracts each block through signoff, and `make picture` redraws doc/BLOCK_layout.png for each block and for the channel. `make wires` extracts the whole channel flat and rewrites the wire section of circuits/rx_channel.spice from it, and `make abstract` writes its LEF abstract build/abstract/rx_channel.lef with Magic. `make mismatch` runs the thd and ac benches through 40 fixed-seed mismatch samples at ss and at ff (build/mismatch), outside CI. `make blocks` runs the block testbenches of input_select, out_switch, bus_buffer and a single series switch's noise at each corner, and `make crossings` runs the channel's ac, thd, noise and function benches at the seven crossings (benches/crossings.toml). Both go through `signoff sim` with the locked corners.
 
 The tools are ngspice 45, Magic, netgen, KLayout and xschem, Python 3.11 with the packages pinned in requirements.txt (gdstk draws the layout, matplotlib the datasheet's plots), GNU make and patch, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this machine. layout/plot.py writes the layout pictures doc/BLOCK_layout.png with the klayout module of $PYTHON_EXE. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. .ci/run checks for the tools and the kit, runs `make test` on its clean clone, rebuilds the device tables and sizes, and runs `make tia CORNER=tt` on a second fresh clone.
 
