@@ -10,14 +10,21 @@ XMCS d in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=2 nf=40 ad=290 as=290 pd
 * 2.5 ua/um from vbp, 4.5 ma, vdsat 0.29 v, two halves to stay inside the 1 mm model bins
 XMLD1 dl vbpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=1 nf=36 ad=261 as=261 pd=900 ps=900
 XMLD2 dl vbpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=1 nf=36 ad=261 as=261 pd=900 ps=900
-* short cascode, vdsat 0.25 v leaves the top of the drain swing in saturation at ss
-XMLC d vbpc dl vdd sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=32 ad=232 as=232 pd=800 ps=800
+* short cascode, vdsat 0.25 v leaves the top of the drain swing in saturation at ss;
+* its n-well on its source, so its drain junction hangs on dl and not on vdd
+XMLC d vbpc dl dl sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=32 ad=232 as=232 pd=800 ps=800
 * cascode gate held at ac ground, or the cgd of mlc lets it follow d
 XCC vdd vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=450 l=4 nf=9 ad=65 as=65 pd=450 ps=450
 
 * gain setting
 * about 3.1 kohm, bounds a0 near 40 so the two-pole loop keeps 60 degrees of margin
 XRD vdd d vss sky130_fd_pr__res_high_po_0p69 l=5.5
+
+* supply balance
+* the load's supply current reaches d in phase with rd's; 0.7 pf from vdd onto in
+* takes it back out, as the series switches' gates do for rd's own. a mos capacitor,
+* as its oxide tracks the gate capacitances that set the balance at ss and ff
+XCBL vdd in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=4 nf=2 ad=8.7 as=8.7 pd=62.32 ps=62.32
 
 * gate filter of the load
 * corner about 0.3 mhz, so vbp noise stays out of the band
@@ -36,10 +43,12 @@ XMSF4 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 
 XMSF5 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 pd=150 ps=150
 XMSF6 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 pd=150 ps=150
 * follower header, off in power-down, or rd would lift d and the follower would charge
-* out and, through rf, the mcs gate; on, 400 um at l 0.5 is about 16 ohm, 32 mv of the
-* follower's 2 v of v_ds at 2 ma, and an ac ground for its drain current at 35 mhz;
-* 25 um fingers, the height of the follower's row
-XMHD fd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
+* out and, through rf, the mcs gate; on, 40 um is about 0.1 kohm, the resistor of the
+* drain filter, and drops 0.2 v of the follower's 2 v of v_ds at 2 ma
+XMHD fd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=8.7 pd=42.32 ps=63.48
+* drain filter with the header: 30 pf to vss takes the supply on the follower's drain,
+* which its cgd puts on d, down 3.5 db at 35 mhz and 6 db at 52.5 mhz
+XCFD vss fd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2500 l=4 nf=50 ad=362.5 as=362.5 pd=2500 ps=2500
 * pull-down of out in power-down, which takes in through rf and keeps mcs off;
 * leakage is all it holds, so 2 um, a few ff on out
 XMPD out pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
