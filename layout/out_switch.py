@@ -63,10 +63,12 @@ def drain_column(device):
 def draw():
     top = gdstk.Cell("out_switch")
 
-    # transmission gate: pmos and its well switch in nw, nmos below
-    xmtp = place(top, finger_array("xmtp", "pfet", *XMTP), 0, 0)
+    # transmission gate: pmos and its well switch in nw, nmos below. The switch
+    # devices comb their drains into bars beyond the diffusion, to keep bus metal
+    # off the strips and plates of a.
+    xmtp = place(top, finger_array("xmtp", "pfet", *XMTP, comb="d"), 0, 0)
     xmwa = place(top, finger_array("xmwa", "pfet", *XMWA), xmtp["box"][2] + ARRAY_GAP, 0)
-    xmtn_part = finger_array("xmtn", "nfet", *XMTN)
+    xmtn_part = finger_array("xmtn", "nfet", *XMTN, comb="d")
     xmtn = place(top, xmtn_part, 0, -3 - size(xmtn_part)[1], flip=True)
 
     # logic: flipped pmos row hanging from one line, nmos row standing on another
@@ -146,7 +148,7 @@ def draw():
     box(top, "met1", x0, tracks["en"][1], x1, xmwb["g"][-1][1] + 1)
     stack(top, "met1", "met3", x0, tracks["en"][1], x1, tracks["en"][3])
     x0, x1 = gate_column(xmtn)
-    box(top, "met1", x0, tracks["en"][1], x1, xmtn["g"][-1][1] + 1)
+    box(top, "met1", x0, tracks["en"][1], x1, xmtn["g"][-1][3])
     stack(top, "met1", "met3", x0, tracks["en"][1], x1, tracks["en"][3])
 
     # en_b: up from its track to a lane on the bottom gate bars of xmtp and xmwa
@@ -159,23 +161,32 @@ def draw():
     stack(top, "met1", "met2", xmwa["box"][0], lane[1], xmwa["box"][0] + SPINE, lane[3])
 
     # a: switch nmos source up to the pmos source, and on to the well switch
-    a = box(top, "met2", xmtn["s"][0][0], xmtn["s"][0][1], xmtn["s"][0][2], xmtp["s"][0][3])
+    row = xmtn["b"][0]
+    post = (row[2] - 1.8, row[1], row[2], row[3] + 0.5)
+    a = box(top, "met2", xmtn["s"][0][0], xmtn["s"][0][1], post[0] - 0.8, xmtp["s"][0][3])
     source = xmtp["s"][0]
     box(top, "met2", source[2] - SPINE, source[1], xmwa["s"][0][0] + 0.5, source[3])
 
-    # bus: both drain plates joined on met3 over a
+    # bus: drain bars above the pmos and below the nmos, joined round the left end
     low, high = xmtn["d"][0], xmtp["d"][0]
-    bus = box(top, "met3", 0.2, low[1], xmtn["box"][2] - 1.4, high[3])
-    stack(top, "met2", "met3", bus[0], low[1], bus[2], low[3])
-    stack(top, "met2", "met3", bus[0], high[1], bus[2], high[3])
+    bus = box(top, "met3", 0.2, high[3] - 3, xmtn["box"][2] - 1.4, high[3])
+    stack(top, "met1", "met3", high[0], high[1], bus[2], high[3])
+    stack(top, "met1", "met3", low[0], low[1], low[0] + 2, low[3])
+    box(top, "met3", 0.2, low[1], low[0] + 2, low[3])
+    run = box(top, "met3", 0.2, low[1], 1.2, bus[3])
+
+    # vss: a met3 shield over a from the switch nmos tap row, because the
+    # channel's bus crosses this end on met4
+    stack(top, "met1", "met3", *post)
+    box(top, "met3", run[2] + 0.4, a[1], post[2], a[3])
 
     # nw: well switch drains and bodies, and the pmos body
     drain = xmwa["d"][0]
     tap = max(xmwa["b"][:-1], key=lambda rect: rect[1])
     box(top, "met2", drain[2] - 1.5, drain[1], drain[2] - 0.5, tap[3])
     stack(top, "met1", "met2", drain[2] - 1.5, tap[1], drain[2] - 0.5, tap[3])
-    tap_left = max(xmtp["b"][:-1], key=lambda rect: rect[1])
-    box(top, "met1", tap_left[2] - 1, tap_left[1], tap[0] + 1, tap_left[3])
+    row = xmtp["b"][0]
+    box(top, "met1", row[2] - 1, row[1], xmwa["b"][0][0] + 1, row[3])
     low = xmwb["d"][0]
     column = box(top, "met3", low[0] + 0.2, low[1], low[0] + 3, drain[3])
     stack(top, "met2", "met3", column[0], low[1], column[2], low[3])
