@@ -10,9 +10,9 @@ OUTPUT = BUILD / "rx_channel.gds"
 BLOCKS = ("input_select", "tia_core", "bias", "bus_buffer", "out_switch")
 
 # floorplan
-HEIGHT = 244.0
-MARGIN = 2.0        # bottom edge to tia_core and bus_buffer
-ROW_GAP = 4.0       # tia_core to input_select
+PITCH = 250.0       # the array's row pitch, the most the channel may be high
+MARGIN = 2.0        # bottom edge to tia_core and bus_buffer, top edge to the highest block
+SELECT_GAP = 2.0    # bias to input_select
 CHANNEL = 10.0      # tia_core to bus_buffer and bias, for the vertical runs on met3
 BIAS_GAP = 3.2      # bus_buffer to bias, with tia_out over the gap
 SWITCH_GAP = 5.0    # bus_buffer to out_switch
@@ -31,9 +31,17 @@ VBN_TRACK = (1.6, 2.6)
 OUT_TRACK = (4.0, 5.5)
 PD_TRACK = (7.2, 8.2)
 
+# tia_in leaves the feedback capacitor's plate this far below the core's top edge, above
+# the out stack beside the plate, and turns in the channel above the other tracks
+IN_RUN = (2.5, 4.5)
+IN_TURN = (4.0, 6.0)   # left of input_select
+IN_WIDTH = 2.0
+PD_ENTRY = (3.0, 3.8)  # above input_select's lower edge, below its element stacks
+
 # via3 onto bias's met3 columns at these heights, in its own coordinates, because
 # its own met4 crosses the columns at other heights
 VBB_TAP = (24.0, 24.8)
+VBP_TAP = (22.3, 23.1)
 VBPC_TAP = (27.2, 28.0)
 PD_TAP = (28.6, 29.4)
 
@@ -117,19 +125,32 @@ def draw():
     top = gdstk.Cell("rx_channel")
     cells = {name: read(name) for name in BLOCKS}
 
-    # core upside down at the bottom left, so that its input faces input_select
+    # core upside down at the bottom left, so that its input lies along its top edge
     core, core_at = put(top, cells["tia_core"], 0, MARGIN, flip=True)
-
-    # input_select above, its tia_in pad over the core's input column
-    pad = ports(cells["input_select"])["tia_in"]
-    (x0, _), _ = cells["input_select"].bounding_box()
-    x = snap(centre(core["in"])[0] - centre(pad)[0] + x0)
-    selector, _ = put(top, cells["input_select"], x, core["box"][3] + ROW_GAP)
+    ceiling = core["box"][3]
 
     # buffer upside down beside the core, bias above it with its outputs towards the core
     left = snap(core["box"][2] + CHANNEL)
     buffer, buffer_at = put(top, cells["bus_buffer"], left, MARGIN, flip=True)
     bias, bias_at = put(top, cells["bias"], left, snap(buffer["box"][3] + BIAS_GAP), mirror=True)
+
+    # input_select above bias, turned and raised to bring its tia_in pad nearest the core's input
+    cell = cells["input_select"]
+    (_, bottom), (_, upper) = cell.bounding_box()
+    size = upper - bottom
+    level = centre(ports(cell)["tia_in"])[1] - bottom
+    target = ceiling - sum(IN_RUN) / 2
+    lowest = snap(bias["box"][3] + SELECT_GAP)
+    highest = snap(PITCH - MARGIN - size)
+    choices = []
+    for flip in (False, True):
+        middle = size - level if flip else level
+        y = snap(min(max(target - middle, lowest), highest))
+        choices.append((abs(y + middle - target), flip, y))
+    _, flip, y = min(choices)
+    selector, _ = put(top, cell, left, y, flip=flip)
+    height = snap(max(ceiling, selector["box"][3]) + MARGIN)
+    assert height <= PITCH, f"rx_channel is {height} um high, more than the pitch of {PITCH} um"
 
     # out_switch at the right end, its a level with the buffer's out bar
     pad = ports(cells["out_switch"])["a"]
@@ -142,17 +163,23 @@ def draw():
 
     # bus, vss and vdd from the bottom edge to the top edge
     x = snap(centre(switch["bus"])[0] - BUS_WIDTH / 2)
-    bus = box(top, "met4", x, 0, x + BUS_WIDTH, HEIGHT)
+    bus = box(top, "met4", x, 0, x + BUS_WIDTH, height)
     stack(top, "met3", "met4", bus[0], switch["bus"][1] + 0.5, bus[2], switch["bus"][3] - 0.5)
     x = snap(switch["box"][2] + RAIL_GAP)
-    vss = box(top, "met4", x, 0, x + VSS_WIDTH, HEIGHT)
+    vss = box(top, "met4", x, 0, x + VSS_WIDTH, height)
     x = snap(vss[2] + 2 * RAIL_GAP)
-    vdd = box(top, "met5", x, 0, x + VDD_WIDTH, HEIGHT)
+    vdd = box(top, "met5", x, 0, x + VDD_WIDTH, height)
 
-    # tia_in: input_select's pad straight down onto the feedback capacitor's met3 plate
+    # tia_in: from the feedback capacitor's met3 plate along the core's top edge, through
+    # the channel's upper end and across to input_select's pad
     pad = selector["tia_in"]
     stack(top, "met2", "met3", *pad)
-    box(top, "met3", pad[0], core["box"][3] - 1, pad[2], pad[3])
+    y0, y1 = snap(ceiling - IN_RUN[1]), snap(ceiling - IN_RUN[0])
+    x0, x1 = snap(left - IN_TURN[1]), snap(left - IN_TURN[0])
+    low, high = band(centre(pad)[1], IN_WIDTH)
+    box(top, "met3", snap(centre(core["in"])[0]), y0, x1, y1)
+    box(top, "met3", x0, min(y0, low), x1, max(y1, high))
+    box(top, "met3", x0, low, snap(centre(pad)[0]), high)
 
     # tia_out: follower source east to the channel, down, and under bias to the buffer's gate
     source = stack(top, "met2", "met4", *core_at(FOLLOWER_SOURCE))
@@ -185,22 +212,28 @@ def draw():
     stack(top, "met3", "met4", x0, target[1], x1, target[3])
     box(top, "met4", x0, target[1], target[2], target[3])
 
-    # vbp: one run from bias's column to the core's filter resistor
+    # vbp: from the core's filter resistor down its left side on met3 where the resistor
+    # lies above the tap, then one run to bias's column
     head = stack(top, "met1", "met4", *core["vbp"])
-    y0, y1 = band(centre(head)[1])
+    y0, y1 = bias_at((0, VBP_TAP[0], 1, VBP_TAP[1]))[1::2]
+    if y0 < head[1] or y1 > head[3]:
+        x0, x1 = band(centre(head)[0])
+        box(top, "met3", x0, min(y0, head[1]), x1, max(y1, head[3]))
+        stack(top, "met3", "met4", x0, y0, x1, y1)
     column = bias["vbp"]
     stack(top, "met3", "met4", column[0], y0, column[2], y1)
     box(top, "met4", head[0], y0, column[2], y1)
 
-    # vbpc: to the core's left edge, then down on met3 to its cascode gate column
+    # vbpc: to the core's left edge, then on met3 onto its cascode gate column
     y0, y1 = bias_at((0, VBPC_TAP[0], 1, VBPC_TAP[1]))[1::2]
     column = bias["vbpc"]
     stack(top, "met3", "met4", column[0], y0, column[2], y1)
     gates = core["vbpc"]
     stack(top, "met3", "met4", gates[0], y0, gates[2], y1)
     box(top, "met4", gates[0], y0, column[2], y1)
-    box(top, "met3", gates[0], gates[3] - 3, gates[2], y1)
-    stack(top, "met2", "met3", gates[0], gates[3] - 3, gates[2], gates[3] - 0.5)
+    low = min(gates[3] - 3, y0)
+    box(top, "met3", gates[0], low, gates[2], y1)
+    stack(top, "met2", "met3", gates[0], low, gates[2], low + 2.5)
 
     # vbb: east over bias, then down over the buffer to its filter resistor
     y0, y1 = bias_at((0, VBB_TAP[0], 1, VBB_TAP[1]))[1::2]
@@ -215,24 +248,26 @@ def draw():
     y0, y1 = band(centre(pin)[1])
     iref = box(top, "met4", 0, y0, pin[2], y1)
 
-    # pd: left edge to bias and the core, then a trunk in the channel up to
-    # input_select and down to out_switch
+    # pd: left edge to bias, then a trunk in the channel, on met3 down to out_switch
+    # and on met4 up to the core's lane and input_select
     y0, y1 = bias_at((0, PD_TAP[0], 1, PD_TAP[1]))[1::2]
     column = bias["pd"]
     stack(top, "met3", "met4", column[0], y0, column[2], y1)
     pd = box(top, "met4", 0, y0, column[2], y1)
-    lane = core["pd"]
-    lane = stack(top, "met1", "met4", lane[0] + 1.2, lane[1], lane[0] + 5.2, lane[3])
-    box(top, "met4", lane[0], min(lane[1], y0), lane[2], max(lane[3], y1))
     x0, x1 = track(PD_TRACK)
     stack(top, "met3", "met4", x0, y0, x1, y1)
+    lower = switch["pd"]
+    box(top, "met3", x0, lower[1], x1, y1)
+    box(top, "met3", x0, lower[1], lower[0] + 1, lower[3])
+    lane = core["pd"]
+    lane = stack(top, "met1", "met4", lane[0] + 1.2, lane[1], lane[0] + 5.2, lane[3])
+    box(top, "met4", lane[0], lane[1], x1, lane[3])
     wire = selector["pd"]
     stack(top, "met3", "met4", wire[2] - 2, wire[1], wire[2], wire[3])
-    box(top, "met4", wire[2] - 2, wire[1], x1, wire[3])
-    stack(top, "met3", "met4", x0, wire[1], x1, wire[3])
-    lower = switch["pd"]
-    box(top, "met3", x0, lower[1], x1, wire[3])
-    box(top, "met3", x0, lower[1], lower[0] + 1, lower[3])
+    entry = selector["box"][1] + PD_ENTRY[0], selector["box"][1] + PD_ENTRY[1]
+    box(top, "met4", x0, entry[0], wire[2], entry[1])
+    box(top, "met4", wire[2] - 2, entry[0], wire[2], wire[3])
+    box(top, "met4", x0, y0, x1, max(lane[3], entry[1]))
 
     # oe: left edge on met4, down to met3 past the channel, under the bus to out_switch
     wire = switch["oe"]
@@ -260,25 +295,38 @@ def draw():
     box(top, "met4", rail[2] - 9, rail[1], vss[2], rail[3])
     plate = drop(top, "met2", buffer_at(BUFFER_VSS))
     foot = drop(top, "met1", bias_at(BIAS_VSS))
-    strap = (min(plate[0], foot[0]), plate[1], vss[2], foot[3])
-    box(top, "met5", *strap)
-    tower(top, vss[0], strap[1], vss[2], strap[3])
+    straps = [(min(plate[0], foot[0]), plate[1], vss[2], foot[3])]
     rail = core["vss"]
     strap = drop(top, "met3", (rail[2] - 16, rail[1] + 1.2, rail[2] - 6, rail[3] - 1.2))
-    box(top, "met5", strap[0], strap[1], vss[2], strap[3])
-    tower(top, vss[0], strap[1], vss[2], strap[3])
+    straps.append((strap[0], strap[1], vss[2], strap[3]))
     rail = selector["vss"]
     strap = drop(top, "met1", (rail[2] - 11, rail[1], rail[2] - 1.5, rail[3]))
-    box(top, "met5", strap[0], strap[1], vss[2], strap[3])
-    tower(top, vss[0], strap[1], vss[2], strap[3])
+    straps.append((strap[0], strap[1], vss[2], strap[3]))
+    for strap in straps:
+        box(top, "met5", *strap)
 
-    # vdd: met5 straps from the rail
+    # straps that overlap share one tower, as two would put via4 on via4
+    towers = []
+    for _, y0, _, y1 in sorted(straps, key=lambda strap: strap[1]):
+        if towers and y0 <= towers[-1][1]:
+            towers[-1] = (towers[-1][0], max(towers[-1][1], y1))
+        else:
+            towers.append((y0, y1))
+    for y0, y1 in towers:
+        tower(top, vss[0], y0, vss[2], y1)
+
+    # vdd: met5 straps from the rail, the core on the buffer's while its sheet spans it
+    # and otherwise on its own at the top of its sheet
     strap = drop(top, "met1", switch_at(SWITCH_VDD))
     box(top, "met5", strap[0], strap[1], vdd[2], strap[3])
     sheet = buffer["vdd"]
     y0, y1 = band(centre(sheet)[1], 6)
-    drop(top, "met2", (sheet[2] - 25, y0, sheet[2] - 10, y1))
-    x = snap(centre(core["vdd"])[0])
+    strap = drop(top, "met2", (sheet[2] - 25, y0, sheet[2] - 10, y1))
+    box(top, "met5", strap[0], y0, vdd[2], y1)
+    sheet = core["vdd"]
+    if y0 < sheet[1] or y1 > sheet[3]:
+        y0, y1 = snap(sheet[3] - 7), snap(sheet[3] - 1)
+    x = snap(centre(sheet)[0])
     drop(top, "met2", (x - 7.5, y0, x + 7.5, y1))
     box(top, "met5", x - 7.5, y0, vdd[2], y1)
     strap = drop(top, "met1", bias_at(BIAS_VDD))
