@@ -37,6 +37,7 @@ IN_RUN = (2.5, 4.5)
 IN_TURN = (4.0, 6.0)   # left of input_select
 IN_WIDTH = 2.0
 PD_ENTRY = (3.0, 3.8)  # above input_select's lower edge, below its element stacks
+SEL_CLEAR = 1.0
 
 # via3 onto bias's met3 columns at these heights, in its own coordinates, because
 # its own met4 crosses the columns at other heights
@@ -275,9 +276,13 @@ def draw():
     stack(top, "met3", "met4", left + 1, wire[1], left + 3, wire[3])
     box(top, "met3", left + 1, wire[1], wire[0] + 1, wire[3])
 
-    # sel: left edge to input_select's decoder
+    # sel: left edge to input_select's decoder, lifted over the core's pd lane where the two meet
     wire = selector["sel"]
-    sel = box(top, "met4", 0, wire[1], wire[0] + 2, wire[3])
+    y0, y1 = wire[1], wire[3]
+    if y0 < lane[3] + SEL_CLEAR and y1 > lane[1] - SEL_CLEAR:
+        y0, y1 = snap(lane[3] + SEL_CLEAR), snap(lane[3] + SEL_CLEAR + WIRE)
+        box(top, "met4", wire[0], wire[1], wire[0] + 2, y1)
+    sel = box(top, "met4", 0, y0, wire[0] + 2, y1)
     stack(top, "met3", "met4", wire[0], wire[1], wire[0] + 2, wire[3])
 
     # element pads on met5, over input_select's met3 stacks
@@ -297,11 +302,18 @@ def draw():
     foot = drop(top, "met1", bias_at(BIAS_VSS))
     straps = [(min(plate[0], foot[0]), plate[1], vss[2], foot[3])]
     rail = core["vss"]
-    strap = drop(top, "met3", (rail[2] - 16, rail[1] + 1.2, rail[2] - 6, rail[3] - 1.2))
-    straps.append((strap[0], strap[1], vss[2], strap[3]))
+    foot = drop(top, "met3", (rail[2] - 16, rail[1] + 1.2, rail[2] - 6, rail[3] - 1.2))
     rail = selector["vss"]
     strap = drop(top, "met1", (rail[2] - 11, rail[1], rail[2] - 1.5, rail[3]))
     straps.append((strap[0], strap[1], vss[2], strap[3]))
+    if foot[3] + MARGIN > selector["box"][1]:
+        # level with input_select the core's strap steps onto input_select's own, as it
+        # would otherwise cross the element pads
+        y0 = snap(strap[3] - (foot[3] - foot[1]))
+        box(top, "met5", foot[0], min(y0, foot[1]), foot[2], max(strap[3], foot[3]))
+        straps.append((foot[0], y0, vss[2], strap[3]))
+    else:
+        straps.append((foot[0], foot[1], vss[2], foot[3]))
     for strap in straps:
         box(top, "met5", *strap)
 
