@@ -30,6 +30,7 @@ BUMP = 10.0         # width of the met5 pad over each element input
 VBN_TRACK = (1.6, 2.6)
 OUT_TRACK = (4.0, 5.5)
 PD_TRACK = (7.2, 8.2)
+SEL_TRACK = (5.9, 6.7)
 
 # tia_in leaves the feedback capacitor's plate this far below the core's top edge, above
 # the out stack beside the plate, and turns in the channel above the other tracks
@@ -276,14 +277,20 @@ def draw():
     stack(top, "met3", "met4", left + 1, wire[1], left + 3, wire[3])
     box(top, "met3", left + 1, wire[1], wire[0] + 1, wire[3])
 
-    # sel: left edge to input_select's decoder, lifted over the core's pd lane where the two meet
+    # sel: left edge to input_select's decoder, straight where the decoder lies above the
+    # core, and otherwise over the core's vdd sheet and up the channel on met3, because a
+    # straight run would cross the input device
     wire = selector["sel"]
-    y0, y1 = wire[1], wire[3]
-    if y0 < lane[3] + SEL_CLEAR and y1 > lane[1] - SEL_CLEAR:
-        y0, y1 = snap(lane[3] + SEL_CLEAR), snap(lane[3] + SEL_CLEAR + WIRE)
-        box(top, "met4", wire[0], wire[1], wire[0] + 2, y1)
-    sel = box(top, "met4", 0, y0, wire[0] + 2, y1)
-    stack(top, "met3", "met4", wire[0], wire[1], wire[0] + 2, wire[3])
+    if wire[1] > ceiling + SEL_CLEAR:
+        sel = box(top, "met4", 0, wire[1], wire[0] + 2, wire[3])
+        stack(top, "met3", "met4", wire[0], wire[1], wire[0] + 2, wire[3])
+    else:
+        x0, x1 = track(SEL_TRACK)
+        y0 = snap(core["vdd"][1] + SEL_CLEAR)
+        sel = box(top, "met4", 0, y0, x1, y0 + WIRE)
+        stack(top, "met3", "met4", x0, y0, x1, y0 + WIRE)
+        box(top, "met3", x0, y0, x1, wire[3])
+        box(top, "met3", x0, wire[1], wire[0] + 1, wire[3])
 
     # element pads on met5, over input_select's met3 stacks
     bumps = {}
