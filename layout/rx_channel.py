@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import box, cuts, pin_label, snap, stack, write
+from parts import LAYERS, box, cuts, pin_label, snap, stack, write
 
 BUILD = Path(__file__).resolve().parent.parent / "build" / "layout"
 OUTPUT = BUILD / "rx_channel.gds"
@@ -18,6 +18,8 @@ BIAS_GAP = 3.2      # bus_buffer to bias, with tia_out over the gap
 SWITCH_GAP = 5.0    # bus_buffer to out_switch
 WIRE = 0.8
 TOWER = 1.8         # met4 and met5 round one via4
+STRAP = 6.0         # height of the core's supply straps
+SPACE = {"met4": 0.4, "met5": 1.6}   # met4 wider than 3 um keeps 0.4
 
 # column bus and rails at the right end
 BUS_WIDTH = 6.0
@@ -35,7 +37,7 @@ SEL_TRACK = (5.9, 6.7)
 # tia_in leaves the feedback capacitor's plate this far below the core's top edge, above
 # the out stack beside the plate, and turns in the channel above the other tracks
 IN_RUN = (2.5, 4.5)
-IN_TURN = (4.0, 6.0)   # left of input_select
+IN_TURN = (4.5, 6.5)   # left of input_select
 IN_WIDTH = 2.0
 PD_ENTRY = (3.0, 3.8)  # above input_select's lower edge, below its element stacks
 SEL_CLEAR = 1.0
@@ -121,6 +123,25 @@ def drop(top, low, rect):
     rect = (x0, min(y0, bottom), x1, max(y1, ceiling))
     tower(top, *rect)
     return rect
+
+
+def free_band(top, low, high, width, *areas):
+    # the lowest band of this width between low and high that keeps its spacing to the
+    # channel's own metal in every area, given as (layer, x0, x1)
+    y = low
+    while y + width <= high:
+        blocked = []
+        for layer, x0, x1 in areas:
+            space = SPACE[layer]
+            for polygon in top.polygons:
+                (a, b), (c, d) = polygon.bounding_box()
+                if ((polygon.layer, polygon.datatype) == LAYERS[layer] and a < x1 + space and c > x0 - space
+                        and b < y + width + space and d > y - space):
+                    blocked.append(d + space)
+        if not blocked:
+            return snap(y), snap(y + width)
+        y = snap(max(blocked) + 0.005)
+    raise ValueError(f"rx_channel: no {width} um band free between {low} and {high}")
 
 
 def draw():
@@ -286,9 +307,10 @@ def draw():
         stack(top, "met3", "met4", wire[0], wire[1], wire[0] + 2, wire[3])
     else:
         x0, x1 = track(SEL_TRACK)
-        y0 = snap(core["vdd"][1] + SEL_CLEAR)
-        sel = box(top, "met4", 0, y0, x1, y0 + WIRE)
-        stack(top, "met3", "met4", x0, y0, x1, y0 + WIRE)
+        sheet = core["vdd"]
+        y0, y1 = free_band(top, sheet[1] + SEL_CLEAR, sheet[3], WIRE, ("met4", 0, x1))
+        sel = box(top, "met4", 0, y0, x1, y1)
+        stack(top, "met3", "met4", x0, y0, x1, y1)
         box(top, "met3", x0, y0, x1, wire[3])
         box(top, "met3", x0, wire[1], wire[0] + 1, wire[3])
 
@@ -301,6 +323,19 @@ def draw():
         middle = centre(pad)[0]
         bumps[name] = box(top, "met5", snap(middle - BUMP / 2), pad[1], snap(middle + BUMP / 2), pad[3])
 
+    # vdd: met5 straps from the rail
+    strap = drop(top, "met1", switch_at(SWITCH_VDD))
+    box(top, "met5", strap[0], strap[1], vdd[2], strap[3])
+    sheet = buffer["vdd"]
+    shared = band(centre(sheet)[1], 6)
+    strap = drop(top, "met2", (sheet[2] - 25, shared[0], sheet[2] - 10, shared[1]))
+    box(top, "met5", strap[0], strap[1], vdd[2], strap[3])
+    strap = drop(top, "met1", bias_at(BIAS_VDD))
+    box(top, "met5", strap[0], strap[1], vdd[2], strap[3])
+    rail = selector["vdd"]
+    strap = drop(top, "met1", (rail[2] - 16, rail[1], rail[2] - 2, rail[3]))
+    box(top, "met5", strap[0], strap[1], vdd[2], strap[3])
+
     # vss: out_switch on met4, the others on met5 straps that cross the bus
     rail = switch["vss"]
     stack(top, "met1", "met4", rail[2] - 9, rail[1], rail[2] - 1, rail[3])
@@ -308,21 +343,27 @@ def draw():
     plate = drop(top, "met2", buffer_at(BUFFER_VSS))
     foot = drop(top, "met1", bias_at(BIAS_VSS))
     straps = [(min(plate[0], foot[0]), plate[1], vss[2], foot[3])]
-    rail = core["vss"]
-    foot = drop(top, "met3", (rail[2] - 16, rail[1] + 1.2, rail[2] - 6, rail[3] - 1.2))
     rail = selector["vss"]
     strap = drop(top, "met1", (rail[2] - 11, rail[1], rail[2] - 1.5, rail[3]))
     straps.append((strap[0], strap[1], vss[2], strap[3]))
-    if foot[3] + MARGIN > selector["box"][1]:
-        # level with input_select the core's strap steps onto input_select's own, as it
-        # would otherwise cross the element pads
-        y0 = snap(strap[3] - (foot[3] - foot[1]))
-        box(top, "met5", foot[0], min(y0, foot[1]), foot[2], max(strap[3], foot[3]))
-        straps.append((foot[0], y0, vss[2], strap[3]))
-    else:
-        straps.append((foot[0], foot[1], vss[2], foot[3]))
     for strap in straps:
         box(top, "met5", *strap)
+
+    # the core's strap, level with input_select, steps onto input_select's own, as it
+    # would otherwise cross the element pads
+    rail = core["vss"]
+    x0, x1 = rail[2] - 16, rail[2] - 6
+    if rail[3] + MARGIN > selector["box"][1]:
+        y0, y1 = free_band(top, rail[1] + 0.5, rail[3] - 0.5, STRAP, ("met4", x0, x1))
+        foot = drop(top, "met3", (x0, y0, x1, y1))
+        y0 = snap(strap[3] - STRAP)
+        box(top, "met5", x0, min(y0, foot[1]), x1, max(strap[3], foot[3]))
+        straps.append((x0, y0, vss[2], strap[3]))
+    else:
+        y0, y1 = free_band(top, rail[1] + 0.5, rail[3] - 0.5, STRAP, ("met4", x0, x1), ("met5", x0, vss[0] - 2))
+        drop(top, "met3", (x0, y0, x1, y1))
+        straps.append((x0, y0, vss[2], y1))
+    box(top, "met5", *straps[-1])
 
     # straps that overlap share one tower, as two would put via4 on via4
     towers = []
@@ -334,25 +375,17 @@ def draw():
     for y0, y1 in towers:
         tower(top, vss[0], y0, vss[2], y1)
 
-    # vdd: met5 straps from the rail, the core on the buffer's while its sheet spans it
-    # and otherwise on its own at the top of its sheet
-    strap = drop(top, "met1", switch_at(SWITCH_VDD))
-    box(top, "met5", strap[0], strap[1], vdd[2], strap[3])
-    sheet = buffer["vdd"]
-    y0, y1 = band(centre(sheet)[1], 6)
-    strap = drop(top, "met2", (sheet[2] - 25, y0, sheet[2] - 10, y1))
-    box(top, "met5", strap[0], y0, vdd[2], y1)
+    # the core's vdd on the buffer's strap while its sheet spans it, and otherwise on
+    # a strap of its own where the sheet is clear
     sheet = core["vdd"]
-    if y0 < sheet[1] or y1 > sheet[3]:
-        y0, y1 = snap(sheet[3] - 7), snap(sheet[3] - 1)
     x = snap(centre(sheet)[0])
+    if sheet[1] <= shared[0] and shared[1] <= sheet[3]:
+        y0, y1 = shared
+    else:
+        y0, y1 = free_band(top, sheet[1] + 0.5, sheet[3] - 0.5, 6, ("met4", x - 7.5, x + 7.5),
+                           ("met5", x - 7.5, vdd[0] - 2))
     drop(top, "met2", (x - 7.5, y0, x + 7.5, y1))
     box(top, "met5", x - 7.5, y0, vdd[2], y1)
-    strap = drop(top, "met1", bias_at(BIAS_VDD))
-    box(top, "met5", strap[0], strap[1], vdd[2], strap[3])
-    rail = selector["vdd"]
-    strap = drop(top, "met1", (rail[2] - 16, rail[1], rail[2] - 2, rail[3]))
-    box(top, "met5", strap[0], strap[1], vdd[2], strap[3])
 
     # ports
     pin_label(top, "ele0", "met5", bumps["ele0"])
