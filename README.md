@@ -93,17 +93,17 @@ The channel holds no clocked or synthesised logic: sel, oe and pd are static pin
 
 ![rx_channel layout](doc/rx_channel_layout.png)
 
-rx_channel places the five blocks in 598.6 × 244.0 µm (146,060 µm²) and draws the wires between them as straight metal runs (layout/rx_channel.py). tia_core sits at the lower left, upside down, with input_select above it, so tia_in is one met3 strap of about 31 µm from the switches onto the feedback capacitor. bus_buffer lies upside down along the bottom with bias above it, and out_switch sits at the right end. The column bus, vss and vdd run straight from the bottom edge to the top edge, so channels stacked in one column connect by abutment. The cell fits the pitch of the array in "Transimpedance Amplifier for Integrated 3D Ultrasound Biomicroscope Applications" (section III.B), 600 µm wide under two 600 µm elements.
+rx_channel places the five blocks in 598.6 × 250.0 µm (149,650 µm²) and draws the wires between them as straight metal runs (layout/rx_channel.py). tia_core sits at the lower left, upside down, so that its input lies along the top edge of the cell. bus_buffer lies upside down along the bottom beside it with bias above, and out_switch sits at the right end. input_select sits above bias, right of the channel of vertical runs beside the core, and is turned and raised as far as the cell's height allows to bring its tia_in pad near the core's input. The script reads the core's height from its GDS and places input_select, the top edge and the core's supply straps from it. tia_in is one met3 run, 2 µm wide and about 140 µm long, from the feedback capacitor along the core's top edge, up the channel and across to the series switches. No wire of d, vbp, vbpc or the bus runs alongside it. sel crosses the core over its vdd sheet and climbs the channel on met3, because a straight run at the decoder's height would cross the input device. The column bus, vss and vdd run straight from the bottom edge to the top edge, so channels stacked in one column connect by abutment. The cell fits the pitch of the array in "Transimpedance Amplifier for Integrated 3D Ultrasound Biomicroscope Applications" (section III.B), 600 µm wide under two 600 µm elements.
 
 | Pin | Metal | Position (µm from the lower left corner) |
 |---|---|---|
-| ele0, ele1 | met5 | pads of 10 × 14.4 over input_select, centred at (52.1, 186.4) and (150.9, 186.4) |
+| ele0, ele1 | met5 | pads of 10 × 14.4 over input_select, centred at (171.3, 233.6) and (270.1, 233.6) |
 | bus | met4 | vertical run 6 wide at x 486.9 to 492.9, bottom edge to top edge |
 | vss | met4 | vertical rail 12 wide at x 562.6 to 574.6, bottom edge to top edge |
 | vdd | met5 | vertical rail 16 wide at x 582.6 to 598.6, bottom edge to top edge |
-| oe, iref, pd, sel | met4 | left edge, 0.8 wide, at y 46.3, 109.0, 126.5 and 215.9 |
+| oe, iref, pd, sel | met4 | left edge, 0.8 wide, at y 46.3, 109.0, 126.5 and 134.9 |
 
-`signoff run signoff/rx_channel.toml` judges the drawn channel: zero DRC errors, an LVS match of its 69 devices and 9 ports against circuits/rx_channel.spice without its capacitors, the lef check of its abstract, and the transimpedance at 35 MHz on its flat merged extraction, 60.78, 61.71 and 59.66 dBΩ at tt, ss and ff (row drawn_zt35, 57.5 to 62.5 dBΩ). That extraction leaves out the estimate of the follower's p-well junction, and it reads within 0.01 dB of the zt35 row of the rx table, which holds the estimate. circuits/rx_channel.sym is the channel's xschem symbol, with its pins in the subcircuit's order. Each port is drawn as a pin shape over its whole rail, pad or wire end, which the LEF keeps as the pin, and the rest of the metal lies under obstructions.
+`signoff run signoff/rx_channel.toml` judges the drawn channel: zero DRC errors, an LVS match of its 71 devices and 9 ports against circuits/rx_channel.spice without its capacitors, the lef check of its abstract, and the transimpedance at 35 MHz on its flat merged extraction, 60.63, 61.54 and 59.51 dBΩ at tt, ss and ff (row drawn_zt35, 57.5 to 62.5 dBΩ). That extraction leaves out the estimate of the follower's p-well junction, and it reads within 0.02 dB of the zt35 row of the rx configuration, which holds the estimate. circuits/rx_channel.sym is the channel's xschem symbol, with its pins in the subcircuit's order. Each port is drawn as a pin shape over its whole rail, pad or wire end, which the LEF keeps as the pin, and the rest of the metal lies under obstructions.
 
 ## Pins
 
