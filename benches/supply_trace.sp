@@ -9,6 +9,7 @@ vdd_select vdd_select vss {vdd} ac 0
 vdd_rd vdd_rd vss {vdd} ac 0
 vdd_load vdd_load vss {vdd} ac 0
 vdd_header vdd_header vss {vdd} ac 0
+vdd_balance vdd_balance vss {vdd} ac 0
 vdd_core_other vdd_core_other vss {vdd} ac 0
 vdd_bias vdd_bias vss {vdd} ac 0
 vdd_buffer vdd_buffer vss {vdd} ac 0
@@ -16,7 +17,7 @@ vdd_out_switch vdd_out_switch vss {vdd} ac 0
 vdd_wiring vdd_wiring vss {vdd} ac 0
 * active mode
 vpd pd 0 0
-xdut ele0 ele1 bus sel oe pd iref vdd vss vdd_select vdd_rd vdd_load vdd_header vdd_core_other
+xdut ele0 ele1 bus sel oe pd iref vdd vss vdd_select vdd_rd vdd_load vdd_header vdd_balance vdd_core_other
 + vdd_bias vdd_buffer vdd_out_switch vdd_wiring rx_channel
 
 * elements, 44 pf each with 1 pf of flip-chip parasitic, returned through vret
@@ -44,7 +45,7 @@ set num_threads=1
 op
 
 * one group's source at a time; the bus phasors go to group_GROUP.raw
-foreach group select rd load header core_other bias buffer out_switch wiring
+foreach group select rd load header balance core_other bias buffer out_switch wiring
   alter vdd_{$group} acmag=1
   ac lin 3 17.5e6 52.5e6
   write group_{$group}.raw v(bus)

@@ -112,6 +112,8 @@ RULES = {
         # follower header
         Rule("header", "pmos", ends("fd", "vdd"), "pd"),
         Rule("header", "capacitor", ends("fd", "vdd")),
+        # supply balance capacitor on the input
+        Rule("balance", "pmos", ends("vdd"), "in"),
         Rule("core_other"),
     ),
     "bias": (Rule("bias"),),

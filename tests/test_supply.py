@@ -114,6 +114,7 @@ X3 d in vss vss sky130_fd_pr__nfet_g5v0d10v5 nf=40 l=2 w=1000
 X5 fd d out out sky130_fd_pr__nfet_05v0_nvt nf=36 l=1.8 w=900
 X10 vdd pd fd vdd sky130_fd_pr__pfet_g5v0d10v5 nf=16 l=0.5 w=400
 X17 vdd vbpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 nf=18 l=4 w=450
+X21 vdd in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 nf=2 l=4 w=60
 X47 out in sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X103 vdd d vss sky130_fd_pr__res_high_po_0p69 l=5.5
 Cw8 d vdd 1.3e-14
@@ -133,6 +134,7 @@ def test_core_groups_by_terminals():
         "rd": ["x103"],
         "load": ["x0", "x1", "x2", "x17", "cw8", "cw14", "cw36", "cw38"],
         "header": ["x10", "cw18"],
+        "balance": ["x21"],
         "core_other": ["cw27", "cw40"],
     }
 
