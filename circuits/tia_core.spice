@@ -43,9 +43,10 @@ XMSF4 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 
 XMSF5 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 pd=150 ps=150
 XMSF6 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 pd=150 ps=150
 * follower header, off in power-down, or rd would lift d and the follower would charge
-* out and, through rf, the mcs gate; on, 40 um is about 0.1 kohm, the resistor of the
-* drain filter, and drops 0.2 v of the follower's 2 v of v_ds at 2 ma
-XMHD fd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=8.7 pd=42.32 ps=63.48
+* out and, through rf, the mcs gate; on, 50 um is about 80 ohm, the resistor of the
+* drain filter, and drops 0.16 v of the follower's 2 v of v_ds at 2 ma; 40 um cost
+* 0.3 db of thd at ss
+XMHD fd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=2 ad=7.25 as=10.88 pd=52.9 ps=79.35
 * drain filter with the header: 30 pf to vss takes the supply on the follower's drain,
 * which its cgd puts on d, down 3.5 db at 35 mhz and 6 db at 52.5 mhz
 XCFD vss fd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2500 l=4 nf=50 ad=362.5 as=362.5 pd=2500 ps=2500
