@@ -48,7 +48,7 @@ XMSF6 fd d out out sky130_fd_pr__nfet_05v0_nvt w=150 l=1.8 nf=6 ad=43.5 as=43.5 
 * 0.3 db of thd at ss
 XMHD fd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=2 ad=7.25 as=10.88 pd=52.9 ps=79.35
 * drain filter with the header: 30 pf to vss takes the supply on the follower's drain,
-* which its cgd puts on d, down 3.5 db at 35 mhz and 6 db at 52.5 mhz
+* which its cgd puts on d, down 2.5 db at 35 mhz and 4.7 db at 52.5 mhz
 XCFD vss fd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2500 l=4 nf=50 ad=362.5 as=362.5 pd=2500 ps=2500
 * pull-down of out in power-down, which takes in through rf and keeps mcs off;
 * leakage is all it holds, so 2 um, a few ff on out
