@@ -211,7 +211,7 @@ With the wires between blocks taken from the drawn channel (make mismatch of e45
 Power-down
 ----------
 
-pd high opens both series switches and closes both shunt switches, through two NOR gates of sel and pd in input_select and an inverter after each for its shunt. out_switch enables its transmission gate from oe and not pd, so power-down releases the bus as oe low does. In the bias block a series switch opens the iref pin from the reference diode, a clamp holds the mirror gate line and, through XRN, vbn at vss, and three small PMOS pull vbp, vbpc and vbb to vdd. In tia_core a PMOS header of 400 µm on the native follower's drain (net fd) cuts off the follower, and a 2 µm NMOS pulls tia_out, and through RF tia_in, to vss, so MCS stays off while RD holds its drain at vdd.
+pd high opens both series switches and closes both shunt switches, through two NOR gates of sel and pd in input_select and an inverter after each for its shunt. out_switch enables its transmission gate from oe and not pd, so power-down releases the bus as oe low does. In the bias block a series switch opens the iref pin from the reference diode, a clamp holds the mirror gate line and, through XRN, vbn at vss, and three small PMOS pull vbp, vbpc and vbb to vdd. In tia_core a PMOS header on the native follower's drain (net fd, 400 µm until attempt 30 and 50 µm since, as the drain filter's resistor) cuts off the follower, and a 2 µm NMOS pulls tia_out, and through RF tia_in, to vss, so MCS stays off while RD holds its drain at vdd.
 
 In power-down (powerdown bench, ``signoff run signoff/rx.toml``, extracted core) every node is driven. tia_in and tia_out sit within 20 µV of vss, the MCS drain and the filtered gates vbpf and vbbf at vdd, vbn and the mirror gate line below 1 µV, and the iref pin at vdd, where the chip's mirror runs out of compliance. Only the buffer's output buf is held by leakage, at 0.27 V at ff and 0.63 V at ss, between MBF in subthreshold and MBS off (diagnostic copy of the bench at 5.4 µs, schematic). No junction is forward-biased.
 
@@ -356,6 +356,8 @@ Channel drawn as one cell
 
 layout/rx_channel.py places the five blocks in 598.6 × 244.0 µm. tia_core is turned upside down at the lower left, so its input column and feedback pair face input_select, which sits above it with its tia_in pad over that column. bus_buffer is turned upside down beside the core, with its input at the top, and bias above it is mirrored so its outputs face the core. The vertical runs between the core and the other blocks share a 10 µm channel on met3, and their crossings go on met4. The column bus and vss run on met4 and vdd on met5 from the bottom edge to the top edge, and met5 straps feed the blocks from the rails across the bus.
 
+With the drain filter of attempt 30, tia_core is 243.9 µm tall and input_select no longer fits above it. The first extraction of the channel with the taller core failed LVS (``the ports vdd and vss are shorted``), because the core's vdd strap was placed from the buffer's vdd sheet and landed on the filter capacitor's vss plates. input_select now sits above bias, placed from the core's height as read from its GDS, and tia_in runs about 138 µm on met3 from the feedback capacitor's plate along the core's top edge and across to input_select's pad, with no other net of the signal path beside it (11.9 fF to vss in the channel's extraction). The core's vdd and vss straps and sel take the lowest free band on their sheet or rail. The cell is 598.6 × 250.0 µm, and its pins are in the README.
+
 ``signoff run signoff/rx_channel.toml`` first failed because a configuration of kind analog needs a row of its own, and signoff's extraction of the channel then refused to run while the configuration named a merged netlist that did not exist yet. The row drawn_zt35 simulates the channel's flat extraction with its fingers merged (benches/drawn/rx_channel.sp), and make extracts the channel with ``-D merged=``, which takes the merged netlist out of the configuration for that one command. The LVS schematic is circuits/rx_channel.spice without its capacitors, which make writes into build/lvs/, because signoff's LVS fails on ideal elements.
 
 Two planted faults of the blocks, drain_plate_over_vdd and mbs_one_finger, short to the channel's wiring over their block when the channel is extracted (``the ports pd and vdd are shorted`` and ``the ports bus and vss are shorted`` on patched copies). Their configuration, signoff/rx.toml, simulates the blocks' own extractions, so the channel is extracted by a make target of its own, which the faults' ``make layout extract`` does not run. Each fault is still caught by its row on the blocks.
@@ -392,6 +394,127 @@ The model bench had read the estimates by their names (cw_tia_in and four more) 
 ``make harmonics`` run at three corners at once once drew and extracted the blocks three times in parallel, and two of the runs stopped on signoff's lock of the extraction folder. ``make extract``, run by hand after a redraw, had not touched the stamp that the other targets depend on. It now does.
 
 The first abstract (``make abstract``) gave each pin only the piece of metal under its label, because Magic takes a text label's pin from the tile under it: the bus pin ran from 91.1 to 244 µm and the vss pin from 98.6 to 143.8 µm, where the met5 straps' via stacks split the rails. The channel's ports are now drawn as pin shapes (datatype 16) with their labels, which Magic reads as ports of that area, so the pins of bus, vss and vdd run from the bottom edge to the top edge and those of ele0 and ele1 cover their pads. Magic reads a label on a pin shape as a port already, and ``port make`` over the pin's whole area then refused it (``Exactly one label may be present under the cursor box``). The abstract script gives such a port its number in the subcircuit's order instead of making it again. signoff's lef check passes either way.
+
+The channel among its neighbours
+--------------------------------
+
+A chip arrays the channel by the hundred, with a time-gain stage and a column ADC on the same 3.3 V supply and ground, so the channel's rejection of supply ripple, its ground rule, its supply current at full swing and its recovery from overload are figures of its own. The supply bench (benches/supply.sp) puts 1 V of AC on vdd, which sits on the channel's own vss, with every signal source at zero, and prints the gain from vdd to the bus. ``make supply`` splits the same figure into the share of each device group, on copies of the merged extractions in which each group's vdd terminals are moved to a port of their own, and fails unless the shares add up to the whole within 0.1 dB.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+Before any change (attempt 27 with the drawn channel's wires, ``make supply`` at each corner) the gain from vdd to the bus was:
+
+==========================  ====================  ====================  ====================
+Group, dB and degrees       tt                    ss                    ff
+==========================  ====================  ====================  ====================
+input_select, 35 MHz        −12.5 at −138         −11.7 at −140         −13.5 at −140
+RD, 35 MHz                  −13.6 at 48           −14.0 at 47           −12.7 at 47
+the pair, 35 MHz            −28.7                 −23.7                 −29.7
+load, 35 MHz                −14.3 at 5            −13.6 at 5            −15.0 at 4
+follower header, 35 MHz     −25.9 at 139          −25.6 at 138          −25.7 at 137
+bias, 35 MHz                −13.8 at 140          −13.3 at 140          −14.3 at 137
+bus buffer, 35 MHz          −31.2                 −30.8                 −31.2
+whole, 35 MHz               −15.0                 −15.3                 −13.7
+whole, 52.5 MHz             −8.0                  −8.0                  −7.4
+==========================  ====================  ====================  ====================
+
+The input_select and RD pair cancels itself to −24 to −30 dB, as the design review found (L26), so the whole figure is the rest. Two mechanisms make it, and they are 90 degrees apart at the bus:
+
+- a current into the MCS drain in phase with the ripple. The load's gate vbpf follows vdd within 0.47 % at 35 MHz and its drain dl within 7 %, because the cascode gate vbpc, held to vdd by XCC, is pulled 6 % towards the quiet drain by MLC's Cgd. With MLD's gm of 21.9 mS and g_ds of 1.47 mS at tt (operating point of the supply bench) that is about 100 µA/V each, which the drain refers to the input as RD's own 320 µA/V is referred. It makes about 0.15 of the 0.18 V/V at the bus;
+- a current into the drain through its capacitance to nodes that follow vdd, which the drain refers to the input by 2π f · Ct / gm, so it grows with f². From the merged extraction the drain's wiring puts 89.8 fF on the follower's drain fd, 118.6 fF on dl, 34.4 fF on vbpc and 13.3 fF on vdd. The devices add MSF's Cgd to fd, MLC's Cgd to vbpc and MLC's drain junction in its n-well on vdd, about 0.33, 0.18 and 0.20 pF from the kit's parameters (design review, L27). Alone they would give about −19.7 dB at 35 MHz and −12.7 dB at 52.5 MHz.
+
+psr35 was therefore expected to stay near −17 dB with the capacitance removed alone, and the in-phase part had to go first. The levers were tried on copies of the extracted netlists before any was built (supply bench and thd bench at tt, ss and ff):
+
+=================================================  ======================  ======================  ========================
+Lever (copy of the extracted netlists)             psr35 (dB)              psr_band (dB)           THD (dBc)
+=================================================  ======================  ======================  ========================
+none                                               −15.0, −15.3, −13.7     −8.0, −8.0, −7.4        −47.6, −43.4, −41.3
+vbpc held to vdd, XCC four times wider             −16.8, −17.0, −15.3     −8.6, −8.5, −8.1        −44.9, −46.1, −39.0
+vbpf held to vdd, XCFL twice as wide               −15.8, −15.9, −14.4     −8.2, −8.1, −7.6        −47.0, −44.0, −40.7
+vbbf held ideally to vdd                           −14.7, −14.8, −13.5     −7.8, −7.8, −7.3        −48.3, −44.2, −41.2
+the drain's wiring to fd, vbpc and vdd removed     −16.2, −16.7, −14.6     −9.4, −9.4, −8.6
+fd held ideally to vss                             −16.8 at tt             −10.5 at tt
+header 20 µm and 40 pF on fd                       −16.1, −16.7, −14.3     −10.0, −10.3, −9.0      −46.3, −38.5, −41.6
+0.6 pF ideal capacitor from vdd to tia_in          −18.7, −17.5, −18.4     −9.6, −9.1, −9.6        −47.6, −43.3, −41.3
+=================================================  ======================  ======================  ========================
+
+Holding vbpc harder costs 2.3 to 2.7 dB of THD at tt and ff, because MLC's Cgd lets vbpc follow the drain's signal a little, and the load current that this moves cancels part of the drain's HD2 there. Holding vbpf costs 0.6 dB at tt and ff for the same reason. The bus source's gate made the figure worse, because the buffer's share partly cancels the rest. A header of 20 µm drops 0.4 V and costs 4.8 dB of THD at ss. A capacitor from vdd onto tia_in takes out the in-phase part as the series switches' gates take out RD's, at no cost in THD and about 1 nA of noise, and it leaves the capacitive part.
+
+Attempts 28 to 30
+~~~~~~~~~~~~~~~~~
+
+Each attempt was stated from the copy before the next was added, and traced with ``make supply``'s split on the copy (pair and whole at 35 and 52.5 MHz, dB):
+
+=============================================================  ======================  ======================  ======================  ======================
+Attempt                                                        pair, 35 MHz            whole, 35 MHz           pair, 52.5 MHz          whole, 52.5 MHz
+=============================================================  ======================  ======================  ======================  ======================
+28, supply balance capacitor XCBL (PMOS, gate on in, 60 µm)    −29.0, −24.0, −29.1     −18.5, −17.1, −18.8     −21.5, −19.2, −20.6     −9.6, −9.0, −9.7
+29, and MLC in an n-well of its own on dl                      −28.8, −23.9, −29.7     −20.1, −18.5, −20.1     −21.7, −19.2, −21.0     −11.0, −10.5, −11.0
+30, and the follower's drain filter (header 40 µm, 30 pF)      −28.8, −23.9, −29.6     −24.0, −22.3, −21.6     −21.7, −19.3, −21.0     −14.5, −14.1, −13.6
+=============================================================  ======================  ======================  ======================  ======================
+
+XCBL is a PMOS capacitor with its gate on tia_in and its well on vdd. A MIM capacitor of the same value (18 × 18 µm) gave −24.1, −21.2 and −20.2 dB in attempt 30's copy, because its capacitance follows the cap corner, high at ss and low at ff, where the balance wants it lower at ss and higher at ff. The MOS capacitor's oxide follows the process corner, as the series switches' gates do, and gave the most even figure of the sizes tried (44, 52 and 60 µm). MLC's own n-well moves its drain junction from vdd onto dl and costs 0.15 dB of zt35. The drain filter is the header itself, narrowed from 400 to 40 µm (about 100 Ω, 0.2 V of the follower's 2 V of V_DS at 2 mA), with 30 pF of NMOS capacitance from fd to vss, which takes the supply on fd down 3.5 dB at 35 MHz and 6 dB at 52.5 MHz. Without XCBL, attempt 30's copy gave −15.5, −16.2 and −13.7 dB, so each lever holds only with the others, and the planted fault supply_balance_left_out leaves XCBL out of the netlist and the drawing together.
+
+Attempt 30 was drawn: tia_core grows to 157.4 × 243.9 µm (38,379 µm²), with the drain filter as a row of its own across the core and XCBL beside CF, and the channel is redrawn around it in 598.6 × 250.0 µm, with input_select above bias (Channel drawn as one cell). Every row of the specification keeps its margin, psr35 is met at every corner and the planted fault supply_balance_left_out is caught by it (faults check of the same run):
+
+=============================================  ======================  ==============================
+Figure (signoff run of signoff/rx.toml)        attempt 27              attempt 30, drawn (tt, ss, ff)
+=============================================  ======================  ==============================
+psr35, supply to bus at 35 MHz (dB)            −15.0, −15.3, −13.7     −24.6, −22.2, −22.7
+psr_band, worst of 17.5 to 52.5 MHz (dB)       −8.0, −8.0, −7.4        −15.3, −14.7, −14.4
+input-referred at 35 MHz (dB(A/V))             −75.8 at tt             −85.2, −83.7, −82.3
+the pair at 35 MHz (dB, make supply)           −28.7, −23.7, −29.7     −28.8, −23.9, −29.6
+THD (dBc)                                      −47.6, −43.4, −41.3     −47.9, −43.1, −41.3
+noise (nA)                                     106, 99, 123            107.3, 99.8, 124.7
+peaking (dB)                                   0.95, 0.78, 0.93        0.69, 0.53, 0.68
+f3db (MHz)                                     93.7, 89.7, 92.8        94.5, 90.6, 93.1
+zt35 (dBΩ)                                     60.79, 61.71, 59.67     60.65, 61.56, 59.54
+power at tt (mW)                               31.8                    32.13
+=============================================  ======================  ==============================
+
+The header was first drawn at 40 µm, as in the copy. Drawn, THD at ss fell from −43.36 to −43.05 dBc, 0.31 dB, one hundredth over the 0.3 dB that the supply levers may cost, because the header's 0.2 V comes off the follower's V_DS at the top of the swing. At 50 µm (about 80 Ω, 0.16 V) THD at ss is −43.13 dBc, and psr35 gives up 0.5 to 0.7 dB. The filter then takes the supply on fd down 2.5 dB at 35 MHz and 4.7 dB at 52.5 MHz (supply bench with fd printed, tt). tia_core's own row reads a phase margin of 59.7, 61.6 and 59.6 degrees (``signoff run signoff/tia_core.toml``). After attempt 30 the trace at 35 MHz is (``make supply``, tt, ss, ff):
+
+==========================  ====================  ====================  ====================
+Group, dB and degrees       tt                    ss                    ff
+==========================  ====================  ====================  ====================
+input_select                −12.7 at −138         −11.9 at −140         −13.7 at −140
+RD                          −13.7 at 48           −14.2 at 47           −12.8 at 47
+the pair                    −28.8                 −23.9                 −29.6
+load                        −13.2 at 0            −12.6 at 0            −13.8 at −2
+follower header             −28.7 at 92           −28.6 at 89           −28.8 at 89
+balance capacitor           −15.9 at −125         −15.1 at −126         −16.9 at −126
+bias                        −13.6 at 140          −13.1 at 140          −14.1 at 137
+bus buffer                  −31.2                 −30.8                 −31.3
+whole, 35 MHz               −24.6                 −22.2                 −22.7
+whole, 52.5 MHz             −15.3                 −14.7                 −14.4
+==========================  ====================  ====================  ====================
+
+psr_band stays out of reach. At 52.5 MHz the input_select and RD pair alone leaves −21.7, −19.3 and −21.0 dB, at the limit by itself, because the switch gate's coupling into tia_in and RD's current into the drain part as the loop gain falls, and the drain's capacitance to vdd-referenced nodes, whose share grows with f², is still about 0.6 pF (MSF's Cgd now sees the filtered fd). Meeting −20 dB over the band would need the pair rebalanced, which the pair's own stability over corners does not allow, and less of MLC's Cgd and junction on the drain, which L22 rules out. With the rest brought down, the pair's residual at ss is no longer 10 dB below it (−23.9 against −22.2 dB), where it was 8.4 dB below before attempt 28. Both stay in signoff/pending.
+
+Supply current at full swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thd bench prints the 35 MHz parts of the channel's current in vdd and vss at 1 Vpp. Before attempt 30 they were 0.24, 0.37 and 0.18 mA peak to peak in vdd and 1.61, 1.64 and 1.62 mA in vss at tt, ss and ff (thd bench, extracted blocks). The design review had estimated about 0.67 mA in vdd from the follower's feedback current (L28). The follower's drain does carry about 1.33 mA per volt at the bus, but it reached vdd through the 400 µm header nearly opposite to the bus buffer's own vdd current, which MBS's output conductance and drain junction draw against buf's swing (0.99 mA per volt in attempt 30, signal run on the split copies), so little was left. vss carries the element's current, which the channel returns through MCS and the sink, and the bus current.
+
+The drain filter sends part of the follower's drain current through its 30 pF to vss and shifts the rest by about 38 degrees, so the cancellation in vdd no longer holds. Attempt 30 gives 1.22, 1.28 and 1.25 mA peak to peak in vdd and 2.58, 2.56 and 2.70 mA in vss at tt, ss and ff (signoff run of signoff/rx.toml). For an array this is the figure that sizes the rails: one hundred channels receiving one echo put about 0.13 A peak to peak on vdd, which through 0.1 Ω is 13 mV peak to peak and, at the new psr35, about 1 mV peak to peak on every bus, against about 0.4 mV before attempt 30. Ripple from neighbours that are not receiving, which the supply rows judge, is rejected 7 to 10 dB better.
+
+Ground
+~~~~~~
+
+The supply bench also moves the channel's vss by 1 V of AC against the elements' return, with vdd riding on vss, and reads the bus against vss. vss is MCS's source and the reference of the whole signal path, so the element's 45 pF turns the ground's movement into input current: +20.5, +21.5 and +19.4 dB at 35 MHz at tt, ss and ff (supply bench, signoff run). With the elements returned to the channel's vss the same movement gives −33.6, −34.4 and −32.8 dB. The elements' return must therefore be the channel's own vss, joined to it at the channel.
+
+Overload
+~~~~~~~~
+
+The overload bench (benches/overload.sp) enters a five-period 35 MHz burst at ten times full-scale current (full scale gives 1 Vpp at the bus) across the element, starting and ending at zero crossings, after 1.2 µs for the bias filters to settle. The bus is back within 10 mV of its resting level 28.6, 30.9 and 27.4 ns after the burst at tt, ss and ff (row overload_ns, at most 100 ns), with tia_in between 0.87 and 1.77 V and the bus between 1.13 V and the supply during the burst. The last millivolt takes 398 to 529 ns: a step of about 1 mV is left on the bus and decays with the time constants of the bias filters, and the drain filter's 30 pF lengthens it (291, 38.5 and 422 ns before attempt 30).
+
+The first bench set the burst's delays with ``alter``, which rounds them to six digits (1.34286e-06), and left a 35 MHz residue of about ±1 mV on the bus after the burst. The delays are now parameters of the deck, and only the gain is altered.
+
+Two channels on one bus
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The crosstalk bench (benches/crosstalk.sp) puts two channels on one bus, one enabled and one with oe low whose element is driven, and compares the disabled channel's signal at the bus with the enabled one's for the same input. Its first run read −56.5, −56.7 and −56.0 dB at tt, ss and ff against −60 dB. The disabled channel's buffer still swings its output a at full scale, and the drawn output switch held 168 fF between a and the bus (merged extraction), from the interleaved drain and source metal of its finger arrays, which into the enabled channel's output resistance of about 40 Ω gives −56.5 dB. The switch is redrawn with both devices' drains combed into bars beyond the diffusion, the bus joined round the left end on met3, and a vss shield on met3 over a where the channel's bus passes over the block. a to bus is now 46.2 fF, mostly between the local interconnect strips inside XMTP, and the row reads −67.5, −67.7 and −67.1 dB (signoff run). The on-resistance row (16.25, 19.37 and 15.18 Ω) and THD did not move.
 
 Corners and crossings
 ---------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, a reading of the plan for the drawn core and the model added L7 to L11, and a reading of the drawn core with the thd bench run at three supplies and 40 mismatch samples added L12 to L18. A reviewer who had no part in it worked the follower's isolated p-well through before it was signed off, with ngspice, Magic and KLayout runs of its own, and added W1 to W3. A reading of the drawn blocks, with the channel run on all five extracted blocks and the harmonics traced node by node, added L19 to L25. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
+The plan of the channel was reviewed before design work by reading the requirements and the plan, working concrete cases by hand at the worst corners and recomputing the budgets. No circuit was simulated in the review. A second reading of the plan added case I1. A reading of the first cut, with the mismatch rows run at every corner, added L1 to L6, a reading of the plan for the drawn core and the model added L7 to L11, and a reading of the drawn core with the thd bench run at three supplies and 40 mismatch samples added L12 to L18. A reviewer who had no part in it worked the follower's isolated p-well through before it was signed off, with ngspice, Magic and KLayout runs of its own, and added W1 to W3. A reading of the drawn blocks, with the channel run on all five extracted blocks and the harmonics traced node by node, added L19 to L25. A reading of the drawn channel, with its supply, ground and overload run outside CI, added L26 to L28. Each case below is covered by the test or run named in the table, and its state is as of the runs in the README.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +241,22 @@ The plan of the channel was reviewed before design work by reading the requireme
      - The levers are ordered by measured worth: headroom at ss, the buffer's output node, the core's own HD2. The drain wiring is struck.
      - each attempt recorded with its trace at tt, ss and ff
      - open at ff: attempts 25 to 27 took THD from −43.2, −41.0, −40.9 to −47.6, −43.3, −41.4 dBc at tt, ss and ff; at ff the follower's and the buffer's own HD2 and HD3 of −47.6 dBc hold it (design notes, Attempts 25 to 27; pending thd_margin)
+   * - L26
+     - The first two supply levers of the plan (a resistor in the series switches' gates, RD returned to vss) remove two paths that already cancel: input_select's share (0.237 at −138°) and RD's (0.209 at 48°) sum to −28.7 dB at 35 MHz and tt, and the gate resistor alone made the whole −9.0 dB.
+     - high
+     - The pair is kept as it is, its residual printed by the supply trace at every corner, and the levers aim at the load, the follower's drain and the in-phase part of the load's supply current, which a PMOS capacitor from vdd onto tia_in (XCBL) balances as the switches' gates balance RD.
+     - make supply at tt, ss and ff; psr35
+     - met for psr35: −24.6, −22.2 and −22.7 dB (signoff run of attempt 30). The pair's residual at 35 MHz is −28.8, −23.9 and −29.6 dB; with the rest brought down it is no longer 10 dB below the rest at ss (1.7 dB, was 8.4 dB), which stays in signoff/pending (design notes, Supply rejection)
+   * - L27
+     - The drain's capacitance to nodes that follow vdd (MSF's Cgd to fd, MLC's Cgd and drain junction, about 0.71 pF, and the drain's wiring) bounds psr35 near −20 dB, so a fault aimed at psr35 might never be caught.
+     - high
+     - The capacitance budgeted by device and the levers tried on copies of the extracted netlists before any was built (design notes, Supply rejection). Attempt 30 adds XCBL, puts MLC in an n-well of its own on its source, and filters the follower's drain (50 µm header, 30 pF to vss). The planted fault supply_balance_left_out comes with it.
+     - psr35 and psr_band at every corner; make supply; faults check
+     - met for psr35 and the fault (caught by psr35, faults check of the signoff run); psr_band is out of reach at −15.3, −14.7 and −14.4 dB, because at 52.5 MHz the pair alone leaves −21.7, −19.3 and −21.0 dB (pending rx:spec:psr_band)
+   * - L28
+     - The channel's vdd current at 35 MHz is not small: the follower carries the feedback current from vdd, about 0.67 mA peak to peak at 1 Vpp by estimate, about 1.6 mA in the low setting.
+     - medium
+     - The thd bench prints the 35 MHz parts of i(vdd) and i(vss) at 1 Vpp, and the datasheet gives them for sizing an array's rails.
+     - thd bench at every corner (ivdd35_mapp, ivss35_mapp)
+     - measured: 0.24, 0.37 and 0.18 mA peak to peak in vdd before attempt 30, where the follower's drain current met the bus buffer's nearly in opposition, and 1.22, 1.28 and 1.25 mA with the drain filter, which sends part of it to vss; vss carries 2.58, 2.56 and 2.70 mA. The low setting is not built yet
+

@@ -18,53 +18,61 @@ The series switch of the selected element connects it to the TIA input, and the 
 
 pd powers the channel down. Both elements are then held at vss by their shunt switches, the bus is released as with oe low, and the bias block opens the iref pin from its diode, so the chip's reference source stops. A PMOS header on the follower's drain and a small pull-down on tia_out hold the amplifier off, with no switch on tia_in or on the MCS drain. The channel then draws less than 0.1 µA, and it is back within 10 mV and 0.5 dB about 3 µs after pd falls, as long as the bias filters take.
 
+The channel rejects ripple on its supply by design, because a chip arrays it by the hundred beside other circuits on one 3.3 V rail. A current from vdd into the MCS drain reaches the bus as if it entered the input. RD's current is balanced by the series switches' gates, which are driven from vdd and couple into tia_in, and the load's own supply current, which arrives in phase with RD's, by a 0.7 pF PMOS capacitor from vdd onto tia_in (XCBL), whose oxide tracks those gates over the corners. MLC sits in an n-well of its own on its source, so its drain junction does not hang on vdd, and the follower's drain is fed through its 50 µm header with 30 pF to vss (XCFD), so MSF's Cgd does not carry the supply onto the drain. 1 V on vdd reaches the bus at −24.6, −22.2 and −22.7 dB at 35 MHz (tt, ss, ff), against −15.0, −15.3 and −13.7 dB before these parts. vss is the source of MCS and the reference of the whole signal path, so the elements' return must be the channel's own vss: moved against the elements' return, 1 V on vss puts +20.5 dB at the bus at 35 MHz, and with the elements returned to vss −33.6 dB (tt).
+
 ## Results
 
 The figures below come from `signoff run signoff/rx.toml` in CI on a clean clone, with all five blocks drawn and extracted, and agree with the datasheet, which `make datasheet` writes from the same run with the worst value and margin of every row, the model's parameters and the curves. Each block's extracted netlist, with its parallel fingers merged into one device (build/extracted/BLOCK.merged.spice, written by `make extract`), is simulated in place of its schematic. The wires between blocks are the capacitances that the drawn channel's extraction adds to its blocks (`make wires`), and the part of the follower's p-well junction that extraction leaves out is an estimate. The corners are tt (3.3 V, 27 °C), ss (3.135 V, 0 °C, resistors and capacitors high) and ff (3.465 V, 85 °C, resistors and capacitors low). The mismatch rows use 8 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.79 | 61.71 | 59.67 | extracted blocks |
-| Upper −3 dB frequency | ≥ 60 MHz | 93.7 | 89.7 | 92.8 | extracted blocks |
-| Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 76.4 | | extracted blocks |
-| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.95 | 0.78 | 0.93 | extracted blocks |
-| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −47.6 | −43.4 | −41.3 | extracted blocks |
-| Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.003 | 1.004 | 1.004 | extracted blocks |
-| Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 106 | 99 | 123 | extracted blocks |
-| Isolation of the unselected element, worse selection | ≤ −40 dB | −73.4 | −73.2 | −73.6 | extracted blocks |
-| Supply power, idle | ≤ 40 mW at tt | 31.8 | | | extracted blocks |
-| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.79 to 60.86 | 61.73 to 61.84 | 59.67 to 59.70 | extracted blocks |
-| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.62 to 60.95 | 61.55 to 61.87 | 59.50 to 59.82 | extracted blocks |
-| THD over mismatch | ≤ −36 dBc | −47.7 to −46.8 | −44.6 to −42.4 | −41.5 to −40.7 | extracted blocks |
-| Bus current with oe low | ≤ 1000 nA | 1.5 | 1.6 | 5.1 | extracted blocks |
-| Supply and iref current in power-down | ≤ 10 µA | 0.049 | 0.051 | 0.062 | extracted blocks |
-| Wake-up from power-down | ≤ 5 µs | 3.05 | 3.35 | 2.80 | extracted blocks |
-| Bus current in power-down | ≤ 1000 nA | 5.6 | 5.2 | 6.1 | extracted blocks |
-| Model minus transistors, zt35 | −0.5 to 0.5 dB | −0.27 | −0.27 | −0.26 | model |
-| Upper −3 dB frequency of the model | ≥ 60 MHz | 97.8 | 93.6 | 96.9 | model |
-| THD over a long record, stretch | ≤ −46 dBc | −46.0 | −40.0 | −44.9 | model |
-| Dynamic range, stretch | ≥ 66 dB | 69.8 | 69.5 | 69.6 | model |
-| Model minus transistors, THD, stretch | −3 to 3 dB | 1.6 | 3.4 | −3.6 | model |
-| Model's buffer and switch HD2 minus the trace | −2 to 2 dB | −0.08 | −0.33 | −0.19 | model |
+| Transimpedance at 35 MHz into the bus | 57.5 to 62.5 dBΩ | 60.65 | 61.56 | 59.54 | extracted blocks |
+| Upper −3 dB frequency | ≥ 60 MHz | 94.5 | 90.6 | 93.1 | extracted blocks |
+| Upper −3 dB frequency at ss and 85 °C | ≥ 60 MHz | | 76.9 | | extracted blocks |
+| Gain peaking with the 45 pF source | ≤ 1.5 dB | 0.69 | 0.53 | 0.68 | extracted blocks |
+| THD at 35 MHz, 1 Vpp at the bus | ≤ −36 dBc | −47.9 | −43.1 | −41.3 | extracted blocks |
+| Swing at the bus in the THD bench | 0.98 to 1.02 V | 1.004 | 1.005 | 1.004 | extracted blocks |
+| Input-referred noise, 17.5 to 52.5 MHz | ≤ 200 nA rms | 107 | 100 | 125 | extracted blocks |
+| Isolation of the unselected element, worse selection | ≤ −40 dB | −73.3 | −73.1 | −73.5 | extracted blocks |
+| Supply power, idle | ≤ 40 mW at tt | 32.1 | | | extracted blocks |
+| Function from power-up, both selections | 57.5 to 62.5 dBΩ | 60.65 to 60.71 | 61.57 to 61.67 | 59.54 to 59.57 | extracted blocks |
+| Transimpedance over mismatch | 57.5 to 62.5 dBΩ | 60.48 to 60.83 | 61.40 to 61.74 | 59.37 to 59.72 | extracted blocks |
+| THD over mismatch | ≤ −36 dBc | −48.0 to −47.5 | −44.4 to −42.7 | −41.5 to −40.8 | extracted blocks |
+| Bus current with oe low | ≤ 1000 nA | 0.7 | 0.7 | 4.4 | extracted blocks |
+| Supply and iref current in power-down | ≤ 10 µA | 0.071 | 0.074 | 0.081 | extracted blocks |
+| Wake-up from power-down | ≤ 5 µs | 3.10 | 3.35 | 2.85 | extracted blocks |
+| Bus current in power-down | ≤ 1000 nA | 2.0 | 1.9 | 1.4 | extracted blocks |
+| Supply to bus at 35 MHz (psr35) | ≤ −20 dB | −24.6 | −22.2 | −22.7 | extracted blocks |
+| Worst supply to bus, 17.5 to 52.5 MHz (psr_band) | ≤ −20 dB | −15.3 | −14.7 | −14.4 | extracted blocks, missed, pending |
+| Recovery from ten times full scale (overload_ns) | ≤ 100 ns | 28.6 | 30.9 | 27.4 | extracted blocks |
+| Disabled channel on a shared bus (crosstalk_disabled) | ≤ −60 dB | −67.5 | −67.7 | −67.1 | extracted blocks |
+| Model minus transistors, zt35 | −0.5 to 0.5 dB | −0.26 | −0.26 | −0.26 | model |
+| Upper −3 dB frequency of the model | ≥ 60 MHz | 99.0 | 95.0 | 97.7 | model |
+| THD over a long record, stretch | ≤ −46 dBc | −46.5 | −40.1 | −44.9 | model |
+| Dynamic range, stretch | ≥ 66 dB | 69.8 | 69.6 | 69.6 | model |
+| Model minus transistors, THD, stretch | −3 to 3 dB | 1.4 | 3.1 | −3.6 | model |
+| Model's buffer and switch HD2 minus the trace | −2 to 2 dB | −0.08 | −0.31 | −0.18 | model |
 
-The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 19 devices and 8 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (57.6, 59.4 and 57.6 degrees at tt, ss and ff, at least 45 required). The core measures 157.4 × 166.0 µm (26,128 µm²), with the follower's deep n-well inside that outline.
+The rows from psr35 down to crosstalk_disabled are the design's own, in signoff/rx.toml. psr_band is missed at every corner after attempts 28 to 30 and stands in signoff/pending: at 52.5 MHz the input_select and RD pair alone leaves about −20 dB (design notes, Supply rejection).
+
+The drawn core is judged on its own by `signoff run signoff/tia_core.toml`: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 21 devices and 8 ports, and the phase margin of its loop with the 45 pF element, its switch and the bus buffer (59.7, 61.6 and 59.6 degrees at tt, ss and ff, at least 45 required). The core measures 157.4 × 243.9 µm (38,379 µm²), with the follower's deep n-well and the drain filter's 30 pF inside that outline.
 
 The other four blocks are drawn as well, and each ends SIGNOFF PASS alone (`signoff run signoff/BLOCK.toml`: zero DRC errors, an LVS match and a row of its own at tt, ss and ff on the extracted block). Magic writes about 1,190 fingers for the five blocks, so `make extract` merges the parallel fingers of each block, which keeps the mismatch statistics and takes one THD transient of the channel from over ten minutes to about 40 s (design notes, Drawn blocks).
 
 | Block | Size (µm) | Area (µm²) | Own row on the extracted block (tt, ss, ff) |
 |---|---|---|---|
 | input_select | 106.7 × 68.1 | 7,268 | selected series switch, 6.12, 6.78, 6.34 Ω (≤ 10) |
-| tia_core | 157.4 × 166.0 | 26,128 | phase margin, 57.6, 59.4, 57.6° (≥ 45) |
+| tia_core | 157.4 × 243.9 | 38,379 | phase margin, 59.7, 61.6, 59.6° (≥ 45) |
 | bias | 225.3 × 56.6 | 12,741 | vbp mirror current, 106.4, 105.7, 107.4 µA (80 to 120) |
 | bus_buffer | 312.7 × 92.3 | 28,853 | gain at 35 MHz into 3.2 pF, 0.952, 0.954, 0.950 (≥ 0.9) |
-| out_switch | 73.5 × 65.3 | 4,801 | on-resistance over the bus range, 16.2, 19.4, 15.2 Ω (≤ 40) |
-| sum | | 79,791 | without the wiring between blocks |
+| out_switch | 73.5 × 65.3 | 4,801 | on-resistance over the bus range, 16.25, 19.37, 15.18 Ω (≤ 40) |
+| sum | | 92,042 | without the wiring between blocks |
 
-The loop gain at low frequency (A0) is 49, 56 and 39 at tt, ss and ff, with a phase margin of 56.7, 58.5 and 56.6 degrees at a crossover of 62 to 64 MHz (ac bench, extracted blocks). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
+The loop gain at low frequency (A0) is 50, 57 and 40 at tt, ss and ff, with a phase margin of 58.6, 60.6 and 58.6 degrees at a crossover of 63 to 65 MHz (ac bench, extracted blocks). No block is self-biased, because the bias block mirrors the iref pin, so the channel has one DC state. The power-up ramps of the function and power benches are its start-up evidence, and the peaking row and the loop's phase margin are its stability evidence.
 
-The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.24 to 0.25 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
+The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.26 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
 
-The worst THD over corners is −41.3 dBc (ff) and over the locked mismatch samples −40.7 dBc (ff). 40 samples at ss and at ff (`make mismatch` of e451a00) give −41.4 dBc at worst at ss (sample 31) and −40.4 dBc at ff (sample 17). The design's own target of −42 dBc at every corner is met at tt and ss and missed by 0.7 dB at ff after attempts 20 to 27, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and the design notes record the attempts (THD margin at every corner, Attempts 25 to 27). The harmonic trace of the extracted channel (`make harmonics`, design notes, Where THD is made) shows where THD is made. At tt and ss the native follower's own HD2 cancels part of the MCS drain's, and HD2 at tia_out is −60.8 and −46.5 dBc. At ff the two add, to −43.9 dBc. The bus buffer adds −52.1, −52.2 and −51.1 dBc of HD2 of its own in place at tt, ss and ff, and the output switch −58.0, −56.1 and −63.8 dBc, and HD3 at the bus is −49.4, −47.7 and −47.6 dBc. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there, with THD of −42.2 dBc at worst (sf, 85 °C, design notes).
+The worst THD over corners is −41.3 dBc (ff) and over the locked mismatch samples −40.8 dBc (ff). 40 samples at ss and at ff (`make mismatch` of 9b8d9f3) give −41.4 dBc at worst at ss (sample 20) and −40.8 dBc at ff (sample 6). The design's own target of −42 dBc at every corner is met at tt and ss and missed by 0.7 dB at ff after attempts 20 to 27, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and the design notes record the attempts (THD margin at every corner, Attempts 25 to 27). The harmonic trace of the extracted channel of attempt 27 (`make harmonics`, design notes, Where THD is made) shows where THD is made. At tt and ss the native follower's own HD2 cancels part of the MCS drain's, and HD2 at tia_out is −60.8 and −46.5 dBc. At ff the two add, to −43.9 dBc. The bus buffer adds −52.1, −52.2 and −51.1 dBc of HD2 of its own in place at tt, ss and ff, and the output switch −58.0, −56.1 and −63.8 dBc, and HD3 at the bus is −49.4, −47.7 and −47.6 dBc. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks, and every row holds there, with THD of −42.2 dBc at worst (sf, 85 °C, design notes).
 
 ## Use
 
