@@ -40,12 +40,12 @@ harmonics: $(EXTRACTED)
 	@$(CHECK_CORNER)
 	signoff sim benches/harmonics.toml harmonics --corner $(CORNER) --samples 0 --out build/harmonics/$(CORNER)
 
-# each device group's share of the supply figure at the bus, against the whole channel's, outside ci
+# each device group's share of the supply figure at the bus, against the whole channel's, outside ci;
+# signoff sim exits 1 on a missed row (psr_band is pending), so only a whole run with no log
+# stops it there, and the table then fails on any figure that the log lacks
 supply: $(EXTRACTED)
 	@$(CHECK_CORNER)
 	rm -rf build/supply/$(CORNER)
-	# signoff sim exits 1 on a missed row (psr_band is pending), so only a run with no log
-	# stops here; the table then fails on any figure that the log lacks
 	signoff sim signoff/rx.toml supply --corner $(CORNER) --samples 0 --out build/supply/$(CORNER)/whole \
 	  || test -s build/supply/$(CORNER)/whole/spec/supply/$(CORNER)/run.log
 	$(PYTHON) -m spurfree.supply split --extracted build/extracted --channel circuits/rx_channel.spice --out build/supply
