@@ -1,5 +1,4 @@
 import argparse
-import cmath
 import math
 import re
 import sys
@@ -10,6 +9,7 @@ import numpy as np
 
 from .extract import ExtractionError, subcircuit_lines, subcircuit_ports
 from .rawfile import RawFileError, read_raw
+from .trace import decibels, degrees
 
 SUPPLY = "vdd"
 TOP = "rx_channel"
@@ -233,15 +233,6 @@ def whole_figures(log_path, names=WHOLE_FIGURES):
             raise SupplyError(f"{log_path}: {name} came out as {value}")
         values.append(value)
     return values
-
-
-def decibels(value):
-    with np.errstate(divide="ignore"):
-        return float(20.0 * np.log10(abs(value)))
-
-
-def degrees(value):
-    return math.degrees(cmath.phase(value))
 
 
 def total(phasors, groups):
