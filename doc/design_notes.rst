@@ -492,6 +492,8 @@ whole, 52.5 MHz             −15.3                 −14.7                 −1
 
 psr_band stays out of reach. At 52.5 MHz the input_select and RD pair alone leaves −21.7, −19.3 and −21.0 dB, at the limit by itself, because the switch gate's coupling into tia_in and RD's current into the drain part as the loop gain falls, and the drain's capacitance to vdd-referenced nodes, whose share grows with f², is still about 0.6 pF (MSF's Cgd now sees the filtered fd). Meeting −20 dB over the band would need the pair rebalanced, which the pair's own stability over corners does not allow, and less of MLC's Cgd and junction on the drain, which L22 rules out. With the rest brought down, the pair's residual at ss is no longer 10 dB below it (−23.9 against −22.2 dB), where it was 8.4 dB below before attempt 28. Both stay in signoff/pending.
 
+The supply bench's first drafts stopped in ngspice: a one-point ``ac lin 1`` gives scalars, which ``vdb(bus)[0]`` cannot index, and a measure made in one analysis is gone from the plot of the next. The bench now reads single frequencies with ``meas ... find ... at=`` on a three-point sweep and carries the 35 MHz figure across plots as a variable. The grid maximum of the band also left out its edges, so psr_band is the largest of that maximum and the figures at 17.5 and 52.5 MHz. ``make supply`` first stopped at its whole-channel run once psr_band was a missed row, because ``signoff sim`` then exits 1; it now goes on only when that run wrote its log, and the table fails on any figure the log lacks. One ``signoff run`` of attempt 30 failed crosstalk_disabled at −56.1 dB, because the redrawn output switch had been merged without ``make extract``, so the old switch's extraction was simulated; extracted again, it reads −67.1 dB at worst.
+
 Supply current at full swing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
