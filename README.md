@@ -72,7 +72,7 @@ The loop gain at low frequency (A0) is 50, 57 and 40 at tt, ss and ff, with a ph
 
 The model (spurfree/model.py) solves the closed loop from block simulations of the same run and corner, made by the model bench: the extracted core's two-port with the bus buffer in place, the series switch's two-port, .noise densities and a 35 MHz transient for the harmonics of each stage. It reads zt35 0.26 dB below the transistors and the input noise within 0.5 nA of the noise bench, and its long records give the dynamic range of 70 dB and the amplitude sweep of the datasheet. A series switch of one finger is caught by the f3db row and by the model's own bandwidth row.
 
-The worst THD over corners is −41.3 dBc (ff) and over the locked mismatch samples −40.8 dBc (ff). 40 samples at ss and at ff (`make mismatch` of 9b8d9f3) give −41.4 dBc at worst at ss (sample 20) and −40.8 dBc at ff (sample 6). The design's own target of −42 dBc at every corner is met at tt and ss and missed by 0.7 dB at ff after attempts 20 to 27, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and the design notes record the attempts (THD margin at every corner, Attempts 25 to 27). The harmonic trace of the extracted channel of attempt 27 (`make harmonics`, design notes, Where THD is made) shows where THD is made. At tt and ss the native follower's own HD2 cancels part of the MCS drain's, and HD2 at tia_out is −60.8 and −46.5 dBc. At ff the two add, to −43.9 dBc. The bus buffer adds −52.1, −52.2 and −51.1 dBc of HD2 of its own in place at tt, ss and ff, and the output switch −58.0, −56.1 and −63.8 dBc, and HD3 at the bus is −49.4, −47.7 and −47.6 dBc. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks. Every row of the specification holds there, with THD of −41.8 dBc at worst (sf, 85 °C), and psr35 misses by 0.7 dB at ff, 0 °C with the passives high, which stands in signoff/pending (design notes, Corners and crossings).
+The worst THD over corners is −41.3 dBc (ff) and over the locked mismatch samples −40.8 dBc (ff). 40 samples at ss and at ff (`make mismatch` of 9b8d9f3) give −41.4 dBc at worst at ss (sample 20) and −40.8 dBc at ff (sample 6). The design's own target of −42 dBc at every corner is met at tt and ss and missed by 0.7 dB at ff after attempts 20 to 27, and the model's THD misses the stretch row of −46 dBc. Both stand in signoff/pending, and the design notes record the attempts (THD margin at every corner, Attempts 25 to 27). The harmonic trace of the extracted channel of attempt 27 (`make harmonics`, design notes, Where THD is made) shows where THD is made. At tt and ss the native follower's own HD2 cancels part of the MCS drain's, and HD2 at tia_out is −60.8 and −46.5 dBc. At ff the two add, to −43.9 dBc. The bus buffer adds −52.1, −52.2 and −51.1 dBc of HD2 of its own in place at tt, ss and ff, and the output switch −58.0, −56.1 and −63.8 dBc, and HD3 at the bus is −49.4, −47.7 and −47.6 dBc. The crossings of process, supply, temperature and passives outside the three corners are run with `make crossings` on the five extracted blocks. Every row of the specification holds there, with THD of −41.8 dBc at worst (sf, 3.135 V, 85 °C). The crossings take each skewed process at one supply, and THD at sf and 85 °C worsens as the supply rises. psr35 misses by 0.7 dB at ff, 0 °C with the passives high, which stands in signoff/pending (design notes, Corners and crossings).
 
 ## Use
 
